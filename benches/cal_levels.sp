@@ -1,0 +1,180 @@
+calibration levels from cal_ref
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
+.include ../spice/coarse_ladder.spice
+.include ../spice/cal_ref.spice
+
+* REFERENCES
+vrefl refl 0 {vrefl}
+rrefl refl t0 1
+vrefh refh 0 {vrefh}
+rrefh refh t34 1
+* unloaded copy of the ladder for the loading figure
+rbarel refl u0 1
+rbareh refh u34 1
+
+* SUPPLIES
+vvddd vddd_in 0 {vdd}
+rvddd vddd_in vddd 0.5
+vvdda vdda_in 0 {vdd}
+rvdda vdda_in vdda 0.5
+
+* LADDERS AND REFERENCE
+xcoarse t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 0 coarse_ladder
+xbare u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 0 coarse_ladder
+xcal t9 t10 t17 t18 t25 t26 ov0 ov1 ov2 e0 e1 e2 e3 e4 e5 e6 e7 out vdda 0 ov2b e0b e1b e2b e3b e4b e5b e6b e7b cal_ref
+
+* SELECT DRIVERS
+* The sweep source holds 8 ov + m and each select is decoded from it.
+vn n 0 0
+rn n 0 1meg
+bov0 ov0_in 0 v = (abs(floor(v(n)/8 + 1/16) - 0) < 0.5) ? {vdd} : 0
+rov0 ov0_in ov0_a 100
+xbuf_ov0 ov0_a 0 0 vddd vddd ov0 sky130_fd_sc_hd__buf_2
+bov1 ov1_in 0 v = (abs(floor(v(n)/8 + 1/16) - 1) < 0.5) ? {vdd} : 0
+rov1 ov1_in ov1_a 100
+xbuf_ov1 ov1_a 0 0 vddd vddd ov1 sky130_fd_sc_hd__buf_2
+bov2 ov2_in 0 v = (abs(floor(v(n)/8 + 1/16) - 2) < 0.5) ? {vdd} : 0
+rov2 ov2_in ov2_a 100
+xbuf_ov2 ov2_a 0 0 vddd vddd ov2 sky130_fd_sc_hd__buf_2
+xinv_ov2 ov2_a 0 0 vddd vddd ov2b sky130_fd_sc_hd__inv_2
+be0 e0_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 0) < 0.5) ? {vdd} : 0
+re0 e0_in e0_a 100
+xbuf_e0 e0_a 0 0 vddd vddd e0 sky130_fd_sc_hd__buf_2
+xinv_e0 e0_a 0 0 vddd vddd e0b sky130_fd_sc_hd__inv_2
+be1 e1_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 1) < 0.5) ? {vdd} : 0
+re1 e1_in e1_a 100
+xbuf_e1 e1_a 0 0 vddd vddd e1 sky130_fd_sc_hd__buf_2
+xinv_e1 e1_a 0 0 vddd vddd e1b sky130_fd_sc_hd__inv_2
+be2 e2_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 2) < 0.5) ? {vdd} : 0
+re2 e2_in e2_a 100
+xbuf_e2 e2_a 0 0 vddd vddd e2 sky130_fd_sc_hd__buf_2
+xinv_e2 e2_a 0 0 vddd vddd e2b sky130_fd_sc_hd__inv_2
+be3 e3_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 3) < 0.5) ? {vdd} : 0
+re3 e3_in e3_a 100
+xbuf_e3 e3_a 0 0 vddd vddd e3 sky130_fd_sc_hd__buf_2
+xinv_e3 e3_a 0 0 vddd vddd e3b sky130_fd_sc_hd__inv_2
+be4 e4_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 4) < 0.5) ? {vdd} : 0
+re4 e4_in e4_a 100
+xbuf_e4 e4_a 0 0 vddd vddd e4 sky130_fd_sc_hd__buf_2
+xinv_e4 e4_a 0 0 vddd vddd e4b sky130_fd_sc_hd__inv_2
+be5 e5_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 5) < 0.5) ? {vdd} : 0
+re5 e5_in e5_a 100
+xbuf_e5 e5_a 0 0 vddd vddd e5 sky130_fd_sc_hd__buf_2
+xinv_e5 e5_a 0 0 vddd vddd e5b sky130_fd_sc_hd__inv_2
+be6 e6_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 6) < 0.5) ? {vdd} : 0
+re6 e6_in e6_a 100
+xbuf_e6 e6_a 0 0 vddd vddd e6 sky130_fd_sc_hd__buf_2
+xinv_e6 e6_a 0 0 vddd vddd e6b sky130_fd_sc_hd__inv_2
+be7 e7_in 0 v = (abs(floor(v(n) + 1/16) - 8*floor(v(n)/8 + 1/16) - 7) < 0.5) ? {vdd} : 0
+re7 e7_in e7_a 100
+xbuf_e7 e7_a 0 0 vddd vddd e7 sky130_fd_sc_hd__buf_2
+xinv_e7 e7_a 0 0 vddd vddd e7b sky130_fd_sc_hd__inv_2
+
+* TEST COLUMN
+* The sampling capacitor is first held at the previous ramp end by the precharge gate, then
+* the sampling gate closes at 20 ns.
+vsamp samp_in 0 dc 0 pwl(0 0 20n 0 20.2n {vdd})
+rsamp samp_in samp_a 100
+xbuf_samp samp_a 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
+xinv_samp samp_a 0 0 vddd vddd sampb sky130_fd_sc_hd__inv_2
+xmsn out samp cs 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp out sampb cs vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+vpre pre_src 0 dc 0
+rpre pre_src pre 100
+vhold hold_in 0 dc 0 pwl(0 {vdd} 15n {vdd} 15.2n 0)
+rhold hold_in hold_a 100
+xbuf_hold hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
+xinv_hold hold_a 0 0 vddd vddd holdb sky130_fd_sc_hd__inv_2
+xmhn pre hold cs 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhp pre holdb cs vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+let level_error_lsb = 0
+let string_loading_lsb = 0
+let settle_tau_ns = 0
+let settle_time_ns = 0
+let unit = 0
+
+* STATIC LEVELS
+dc vn 0 23 1
+let lsb = (v(refh) - v(refl))/1088
+let step = v(n) - 8*floor(v(n)/8 + 1/16)
+let ov = floor(v(n)/8 + 1/16)
+let low = (ov eq 0)*v(t9) + (ov eq 1)*v(t17) + (ov eq 2)*v(t25)
+let high = (ov eq 0)*v(t10) + (ov eq 1)*v(t18) + (ov eq 2)*v(t26)
+let error = abs(v(out) - low - (16 + step/8)/32*(high - low))/lsb
+let level_error_lsb = vecmax(error)
+let unit = lsb[0]
+let start = v(out)[0] + 290*unit
+set start0 = "$&start"
+let start = v(out)[8] + 290*unit
+set start8 = "$&start"
+let start = v(out)[16] + 290*unit
+set start16 = "$&start"
+let vhigh = v(vddd)[0]
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
+  let shift = vecmax(abs(v(t$k) - v(u$k))/lsb)
+  if shift > string_loading_lsb
+    let string_loading_lsb = shift
+  end
+end
+
+* SETTLING
+* Each overlap at m = 0, starting 290 LSB above its level. The time constant is taken
+* between the 10 % and 1 % points of the exponential tail.
+set vh = "$&vhigh"
+alter vhold dc = $vh
+alter vn dc = 0
+alter vpre dc = $start0
+tran 0.1n 220n
+linearize
+let final = v(cs)[2190]
+let error = abs(v(cs) - final)
+let late = vecmax((error gt 0.05*unit)*time) - 20n
+let t10 = vecmax((error gt 29*unit)*time)
+let t01 = vecmax((error gt 2.9*unit)*time)
+let tau = (t01 - t10)/2.3026
+if tau*1e9 > settle_tau_ns
+  let settle_tau_ns = tau*1e9
+end
+if late*1e9 > settle_time_ns
+  let settle_time_ns = late*1e9
+end
+alter vn dc = 8
+alter vpre dc = $start8
+tran 0.1n 220n
+linearize
+let final = v(cs)[2190]
+let error = abs(v(cs) - final)
+let late = vecmax((error gt 0.05*unit)*time) - 20n
+let t10 = vecmax((error gt 29*unit)*time)
+let t01 = vecmax((error gt 2.9*unit)*time)
+let tau = (t01 - t10)/2.3026
+if tau*1e9 > settle_tau_ns
+  let settle_tau_ns = tau*1e9
+end
+if late*1e9 > settle_time_ns
+  let settle_time_ns = late*1e9
+end
+alter vn dc = 16
+alter vpre dc = $start16
+tran 0.1n 220n
+linearize
+let final = v(cs)[2190]
+let error = abs(v(cs) - final)
+let late = vecmax((error gt 0.05*unit)*time) - 20n
+let t10 = vecmax((error gt 29*unit)*time)
+let t01 = vecmax((error gt 2.9*unit)*time)
+let tau = (t01 - t10)/2.3026
+if tau*1e9 > settle_tau_ns
+  let settle_tau_ns = tau*1e9
+end
+if late*1e9 > settle_time_ns
+  let settle_time_ns = late*1e9
+end
+
+print level_error_lsb string_loading_lsb settle_tau_ns settle_time_ns
+.endc
+.end

@@ -1,0 +1,76 @@
+Ramp-to-ramp offset at the calibration levels
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/coarse_ladder.spice
+.include ../spice/fine_ladder_n.spice
+.include ../spice/fine_ladder_p.spice
+.include ../spice/ramp_buffer_p.spice
+.include ../spice/ramp_buffer_n.spice
+.include ../spice/bias.spice
+.include ../spice/ramp_line.spice
+.include ../spice/ramp_generator.spice
+.param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vss vss 0 0
+
+* REFERENCES AND BIAS CURRENT
+vrefl refl_source 0 {vrefl}
+rrefl refl_source vrefl 1
+vrefh refh_source 0 {vrefh}
+rrefh refh_source vrefh 1
+iref vdda iref 10u
+rref vdda iref 100meg
+
+* SELECTS
+* Both calibration levels sit on tap 16, n = 48 in segment 1 and n = 304 in segment 9.
+* The sweep source holds n, and every other select stays low.
+vn n 0 48
+rn n 0 1meg
+bseg1 seg1_source 0 v = v(n) < 176 ? {vdd} : 0
+rseg1 seg1_source seg1 100
+bseg9 seg9_source 0 v = v(n) > 176 ? {vdd} : 0
+rseg9 seg9_source seg9 100
+vtap16 tap16_source 0 {vdd}
+rtap16 tap16_source tap16 100
+vlow low_source 0 0
+rlow low_source low 100
+
+* GENERATOR
+xgenerator vrefl vrefh low seg1 low low low low low low low seg9
++ low low low low low low low low low low low low low low low low tap16 low low low low low low low low low low low low low low low
++ iref line0 line1 line2 line3 vbn vdda vddd vss ramp_generator
+
+.control
+save line0 line1 line2 line3 vrefl vrefh
+dc vn 48 304 256
+
+* OFFSETS
+* Ramp j at n = 304 and ramp j + 1 at n = 48 stand on the same ladder level, 256 j + 304.
+let lsb = (v(vrefh)[0] - v(vrefl)[0])/1088
+let offset0_lsb = (v(line0)[1] - v(line1)[0])/lsb
+let offset1_lsb = (v(line1)[1] - v(line2)[0])/lsb
+let offset2_lsb = (v(line2)[1] - v(line3)[0])/lsb
+let offset_spread_lsb = abs(offset0_lsb)
+if abs(offset1_lsb) > offset_spread_lsb
+  let offset_spread_lsb = abs(offset1_lsb)
+end
+if abs(offset2_lsb) > offset_spread_lsb
+  let offset_spread_lsb = abs(offset2_lsb)
+end
+
+* LEVEL ERRORS
+* Each line against its ideal ladder level, 256 i + n, to read the offsets apart
+let low_ref = v(vrefl)[0]
+foreach i 0 1 2 3
+  let ramp{$i}_n48_error_lsb = (v(line$i)[0] - low_ref)/lsb - (256*$i + 48)
+  let ramp{$i}_n304_error_lsb = (v(line$i)[1] - low_ref)/lsb - (256*$i + 304)
+end
+
+print offset_spread_lsb offset0_lsb offset1_lsb offset2_lsb
+print ramp0_n48_error_lsb ramp0_n304_error_lsb ramp1_n48_error_lsb ramp1_n304_error_lsb
+print ramp2_n48_error_lsb ramp2_n304_error_lsb ramp3_n48_error_lsb ramp3_n304_error_lsb
+.endc
+.end

@@ -1,0 +1,36 @@
+// Row timing and code constants shared by the converter logic.
+`timescale 1ns/1ps
+package mrss_pkg;
+
+  // ROW TIMING
+  localparam int ROW_CLOCKS   = 328;
+  localparam int LAST_CLOCK   = ROW_CLOCKS - 1;
+  localparam int SAMPLE_END   = 2;      // last clock on the input; auto-zero opens on its falling edge
+  localparam int FIRST_DECIDE = 4;      // decision 1 latched at the end of this clock
+  localparam int SECOND_DECIDE = 6;     // decision 2 latched at the end of this clock
+  localparam int SELECT_CLOCK = 7;
+  localparam int COUNT_START  = 8;      // n = clock - COUNT_START from here on
+  localparam int VALID_START  = 2;      // codes of the previous row are settled from here on
+
+  // RAMP LEVELS
+  localparam int LEVEL_BITS = 9;
+  localparam int PARK_LEVEL = 32;
+  localparam int RAMP_STEPS = 320;
+  localparam int RAMP_SPACING = 256;
+  localparam int CODE_OFFSET  = 33;     // raw = 256 i - 33 + n
+  localparam int CODE_MAX     = 1023;
+
+  // CODE FORMATS
+  localparam int RAW_BITS        = 12;  // signed, -33 to 1055
+  localparam int FRACTION_BITS   = 3;
+  localparam int CORRECTED_BITS  = 13;  // unsigned, 10.3
+  localparam int CORRECTION_BITS = 9;   // signed eighths of an LSB, +-31.875
+
+  typedef enum logic [1:0] {
+    PHASE_SAMPLE,                       // input on the signal capacitor
+    PHASE_DECIDE_FIRST,                 // capacitor on line 2
+    PHASE_DECIDE_SECOND,                // capacitor on line 1 or 3
+    PHASE_CONVERT                       // capacitor on the chosen ramp
+  } phase_t;
+
+endpackage

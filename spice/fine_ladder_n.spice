@@ -1,0 +1,146 @@
+.subckt fine_ladder_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 out vss
+
+* OUTER SWITCHES
+* Body on vss. Width is set by T18 at ss_cold, where VGS is 0.795 V with 0.825 V of VSB.
+xmb0 nb seg0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 140 ohm at T18 and ss_cold, 0.089 Ru
+xmt0 nt seg0 c1 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb1 nb seg1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt1 nt seg1 c2 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb2 nb seg2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt2 nt seg2 c3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb3 nb seg3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt3 nt seg3 c4 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb4 nb seg4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt4 nt seg4 c5 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb5 nb seg5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt5 nt seg5 c6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb6 nb seg6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt6 nt seg6 c7 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb7 nb seg7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt7 nt seg7 c8 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb8 nb seg8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt8 nt seg8 c9 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmb9 nb seg9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt9 nt seg9 c10 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+
+* OUTER UNITS
+* Shortened by the mid-range switch resistance, so switch plus unit is one Ru.
+xrb nb f1 vss sky130_fd_pr__res_high_po w=1.41 l=6.73 $ Ru less 60 ohm
+xrt f31 nt vss sky130_fd_pr__res_high_po w=1.41 l=6.73
+
+* INNER UNITS
+xr1 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=7.0 $ 1.89 kohm, 15 coarse segments
+xr2 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr3 f3 f4 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr4 f4 f5 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr5 f5 f6 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr6 f6 f7 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr7 f7 f8 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr8 f8 f9 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr9 f9 f10 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr10 f10 f11 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr11 f11 f12 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr12 f12 f13 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr13 f13 f14 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr14 f14 f15 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr15 f15 f16 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr16 f16 f17 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr17 f17 f18 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr18 f18 f19 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr19 f19 f20 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr20 f20 f21 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr21 f21 f22 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr22 f22 f23 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr23 f23 f24 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr24 f24 f25 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr25 f25 f26 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr26 f26 f27 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr27 f27 f28 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr28 f28 f29 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr29 f29 f30 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xr30 f30 f31 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+
+* TAP ZERO SENSE
+* Tap 0 is the coarse tap itself, read through a sense switch that carries no current.
+xms0 s0 seg0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 kohm at T17 and ss_cold, settling only
+xms1 s0 seg1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2 s0 seg2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3 s0 seg3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4 s0 seg4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5 s0 seg5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms6 s0 seg6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms7 s0 seg7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms8 s0 seg8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms9 s0 seg9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TAP SWITCHES
+xmp0 out tap0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 kohm at T18 and ss_cold
+xmp1 out tap1 f1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 out tap2 f2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3 out tap3 f3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 out tap4 f4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5 out tap5 f5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp6 out tap6 f6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp7 out tap7 f7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8 out tap8 f8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp9 out tap9 f9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp10 out tap10 f10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp11 out tap11 f11 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp12 out tap12 f12 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp13 out tap13 f13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp14 out tap14 f14 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp15 out tap15 f15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp16 out tap16 f16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp17 out tap17 f17 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp18 out tap18 f18 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp19 out tap19 f19 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp20 out tap20 f20 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp21 out tap21 f21 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp22 out tap22 f22 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp23 out tap23 f23 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp24 out tap24 f24 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp25 out tap25 f25 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp26 out tap26 f26 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp27 out tap27 f27 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp28 out tap28 f28 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp29 out tap29 f29 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp30 out tap30 f30 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp31 out tap31 f31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE ESTIMATES
+cnb nb vss 20f $ estimate, bus along ten outer switches
+cnt nt vss 20f
+cs0 s0 vss 10f
+cout out vss 15f
+cf1 f1 vss 2f $ estimate, tap strap
+cf2 f2 vss 2f
+cf3 f3 vss 2f
+cf4 f4 vss 2f
+cf5 f5 vss 2f
+cf6 f6 vss 2f
+cf7 f7 vss 2f
+cf8 f8 vss 2f
+cf9 f9 vss 2f
+cf10 f10 vss 2f
+cf11 f11 vss 2f
+cf12 f12 vss 2f
+cf13 f13 vss 2f
+cf14 f14 vss 2f
+cf15 f15 vss 2f
+cf16 f16 vss 2f
+cf17 f17 vss 2f
+cf18 f18 vss 2f
+cf19 f19 vss 2f
+cf20 f20 vss 2f
+cf21 f21 vss 2f
+cf22 f22 vss 2f
+cf23 f23 vss 2f
+cf24 f24 vss 2f
+cf25 f25 vss 2f
+cf26 f26 vss 2f
+cf27 f27 vss 2f
+cf28 f28 vss 2f
+cf29 f29 vss 2f
+cf30 f30 vss 2f
+cf31 f31 vss 2f
+.ends fine_ladder_n

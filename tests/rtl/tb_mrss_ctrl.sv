@@ -1,0 +1,290 @@
+// Self-checking controller testbench on ideal comparator decisions.
+`timescale 1ns/1ps
+module tb_mrss_ctrl;
+  import mrss_pkg::*;
+
+  localparam int  COLUMNS    = 16;
+  localparam real PERIOD     = 50.0;
+  localparam real RAMP_LAG   = 4.0;      // ns, line follows the ladder selects
+  localparam real SWITCH_GAP = 20.0;     // ns, least break-before-make gap
+  localparam int  MAX_CASES  = 12000;
+  localparam int  MAX_REPORTS = 20;
+
+  // DUT
+  logic                                   clock = 1'b0;
+  logic                                   reset_n = 1'b1;
+  logic [COLUMNS-1:0]                     comparator = '0;
+  logic [3:1][CORRECTION_BITS-1:0]        correction = '0;
+  logic                                   az, valid;
+  logic [COLUMNS-1:0]                     samp, over;
+  logic [COLUMNS-1:0][3:0]                sel;
+  logic [LEVEL_BITS-1:0]                  level;
+  logic [9:0]                             seg;
+  logic [31:0]                            tap;
+  logic [COLUMNS-1:0][RAW_BITS-1:0]       raw;
+  logic [COLUMNS-1:0][CORRECTED_BITS-1:0] corrected;
+  logic [COLUMNS-1:0][9:0]                code;
+
+  mrss_ctrl #(.COLUMNS(COLUMNS)) dut (
+    .clock, .reset_n, .comparator, .correction,
+    .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid
+  );
+
+  always #(PERIOD / 2) clock = ~clock;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic fail(input string message);
+    failed++;
+    if (failed <= MAX_REPORTS)
+      $display("FAIL at %0.1f ns: %s", $realtime, message);
+  endtask
+
+  // CORRECTION SETS
+  // Set 1 exercises rounding up, rounding down and a negative correction.
+  function automatic int correction_of(input int set, input int ramp);
+    if (set == 0 || ramp == 0)
+      return 0;
+    case (ramp)
+      1: return 3;
+      2: return 4;
+      default: return -5;
+    endcase
+  endfunction
+
+  // IDEAL COMPARATOR
+  real input_level  [COLUMNS];           // L in LSB
+  real input_offset [COLUMNS];           // extra line level seen at the decisions
+  real line_level = PARK_LEVEL;
+  event inputs_changed;
+
+  // A one-hot select decodes to its index through $clog2.
+  always @(seg, tap)
+    line_level <= #(RAMP_LAG) 32.0 * $clog2(seg) + $clog2(tap);
+
+  logic [4*COLUMNS-1:0] sel_flat;
+  logic                 deciding;
+  assign sel_flat = sel;
+  assign deciding = (dut.count <= SECOND_DECIDE);
+
+  always @(line_level, sel_flat, az, deciding, inputs_changed) begin
+    for (int column = 0; column < COLUMNS; column++) begin
+      logic [3:0] line;
+      line = sel_flat[4 * column +: 4];
+      if (az)
+        comparator[column] = 1'b0;
+      else if (line != 4'b0)
+        comparator[column] = RAMP_SPACING * $clog2(line) + line_level
+                           + (deciding ? input_offset[column] : 0.0) > input_level[column];
+    end
+  end
+
+  // REFERENCE
+  // Follows the ramps level by level, independent of the transfer function.
+  task automatic reference(input real level_lsb, input real offset, input int set,
+                           output int raw_value, output int corrected_value,
+                           output int code_value, output bit over_value);
+    int ramp, n, sum, rounded;
+    bit found;
+    ramp = (level_lsb < 544 + offset) ? ((level_lsb < 288 + offset) ? 0 : 1)
+                                      : ((level_lsb < 800 + offset) ? 2 : 3);
+    found = 1'b0;
+    n = RAMP_STEPS;
+    for (int step = 0; step < RAMP_STEPS && !found; step++)
+      if (RAMP_SPACING * ramp + step > level_lsb) begin
+        found = 1'b1;
+        n = step;
+      end
+    raw_value = RAMP_SPACING * ramp - CODE_OFFSET + n;
+    sum = 8 * raw_value + correction_of(set, ramp);
+    corrected_value = (sum < 0) ? 0 : (sum > 8191) ? 8191 : sum;
+    rounded = (sum + 4) >>> 3;
+    code_value = (rounded < 0) ? 0 : (rounded > CODE_MAX) ? CODE_MAX : rounded;
+    over_value = !found || raw_value < 0 || raw_value > CODE_MAX;
+  endtask
+
+  // CASES
+  real case_level  [MAX_CASES];
+  real case_offset [MAX_CASES];
+  int  case_set    [MAX_CASES];
+  int  cases = 0;
+
+  task automatic add_case(input real level_lsb, input real offset, input int set);
+    case_level[cases]  = level_lsb;
+    case_offset[cases] = offset;
+    case_set[cases]    = set;
+    cases++;
+  endtask
+
+  // Codes near the range ends, the ramp ends and the decision thresholds.
+  function automatic bit near_edge(input int k);
+    int edges [11];
+    edges = '{0, 224, 256, 287, 480, 512, 543, 736, 768, 799, 1023};
+    foreach (edges[i])
+      if (k >= edges[i] - 6 && k <= edges[i] + 6)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // Every code is converted with exact decisions. Offsets of 30 LSB at the
+  // decisions then land inputs on a neighbouring ramp, and set 1 adds corrections.
+  task automatic build_cases();
+    real offsets [3];
+    real outside [14];
+    real range_edges [4];
+    offsets = '{0.0, 30.0, -30.0};
+    outside = '{31.75, 31.25, 20.5, 5.5, 0.25, -3.0, 1056.25, 1056.75,
+                1060.5, 1080.25, 1086.5, 1087.5, 1090.0, 1100.0};
+    range_edges = '{32.0, 32.999, 1055.0, 1055.999};
+    foreach (offsets[o]) begin
+      for (int k = 0; k <= CODE_MAX; k++)
+        if (offsets[o] == 0.0 || near_edge(k) || k % 32 == 31 || k % 32 == 0 || k % 8 == 3) begin
+          add_case(k + 32.25, offsets[o], 0);
+          add_case(k + 32.5, offsets[o], 0);
+          add_case(k + 32.75, offsets[o], 0);
+        end
+      foreach (outside[i])
+        add_case(outside[i], offsets[o], 0);
+      foreach (range_edges[i])
+        add_case(range_edges[i], offsets[o], 0);
+    end
+    for (int k = 0; k <= CODE_MAX; k++)
+      if (near_edge(k) || k % 8 == 3)
+        add_case(k + 32.5, 0.0, 1);
+    foreach (outside[i])
+      add_case(outside[i], 0.0, 1);
+  endtask
+
+  // CHECK ONE COLUMN
+  task automatic check_column(input int column, input int index);
+    int raw_value, corrected_value, code_value, ideal;
+    bit over_value, ok;
+    reference(case_level[index], case_offset[index], case_set[index],
+              raw_value, corrected_value, code_value, over_value);
+    ok = ($signed(raw[column]) == raw_value) && (corrected[column] == corrected_value)
+      && (code[column] == code_value) && (over[column] == over_value);
+
+    // Transfer function: code k covers L = k + 32 to k + 33.
+    if (case_set[index] == 0) begin
+      ideal = $rtoi($floor(case_level[index] - 32.0));
+      if (ideal < 0)
+        ideal = 0;
+      if (ideal > CODE_MAX)
+        ideal = CODE_MAX;
+      ok = ok && (code[column] == ideal)
+         && (over[column] == (case_level[index] < 32.0 || case_level[index] >= 1056.0));
+    end
+
+    if (ok)
+      passed++;
+    else
+      fail($sformatf("L = %0.3f offset %0.1f set %0d: code %0d over %0b raw %0d corrected %0d, expected %0d %0b %0d %0d",
+                     case_level[index], case_offset[index], case_set[index],
+                     code[column], over[column], $signed(raw[column]), corrected[column],
+                     code_value, over_value, raw_value, corrected_value));
+  endtask
+
+  // UNKNOWNS AND SELECTS
+  // Each output is tested on its own, because $isunknown in Icarus reports
+  // a false unknown on a concatenation that holds a packed 2-D array.
+  bit checking = 1'b0;
+
+  always @(negedge clock)
+    if (checking) begin
+      if ($isunknown(az) || $isunknown(samp) || $isunknown(sel) || $isunknown(level)
+          || $isunknown(seg) || $isunknown(tap) || $isunknown(raw) || $isunknown(corrected)
+          || $isunknown(code) || $isunknown(over) || $isunknown(valid))
+        fail("unknown output");
+      if (!$onehot(seg) || !$onehot(tap) || 32 * $clog2(seg) + $clog2(tap) != level)
+        fail("ladder selects do not match n");
+    end
+
+  // BREAK BEFORE MAKE
+  for (genvar column = 0; column < COLUMNS; column++) begin : switch_monitor
+    logic [4:0] previous = '0;
+    realtime    last_open = -1.0e9;
+    always @(samp[column], sel[column]) if (checking) begin
+      logic [4:0] now;
+      now = {samp[column], sel[column]};
+      if (|(previous & ~now))
+        last_open = $realtime;
+      if (|(now & ~previous) && $realtime - last_open < SWITCH_GAP)
+        fail($sformatf("column %0d switch closed %0.1f ns after another opened", column, $realtime - last_open));
+      if ($countones(now) > 1)
+        fail($sformatf("column %0d has two switches on", column));
+      previous = now;
+    end
+  end
+
+  realtime az_open = -1.0e9;
+  always @(negedge az)
+    az_open = $realtime;
+  always @(posedge samp[0])
+    if (checking && !az)
+      fail("samp closed outside auto-zero");
+  always @(negedge samp[0])
+    if (checking && (az || $realtime - az_open < SWITCH_GAP))
+      fail("auto-zero not released ahead of samp");
+
+  // ROWS
+  int current_first = 0, current_count = 0, current_set = 0;
+  int previous_first = 0, previous_count = 0;
+  int next_case = 0;
+  bit have_previous = 1'b0, started = 1'b0;
+
+  initial begin
+
+    build_cases();
+    foreach (input_level[column]) begin
+      input_level[column] = 500.5;
+      input_offset[column] = 0.0;
+    end
+
+    #2 reset_n = 1'b0;
+    repeat (3) @(negedge clock);
+    checking = 1'b1;
+    reset_n = 1'b1;
+
+    forever begin
+      @(negedge clock);
+      if (dut.count == 0) begin
+        previous_first = current_first;
+        previous_count = current_count;
+        have_previous  = started;
+        started = 1'b1;
+
+        // One row takes cases of one correction set only.
+        current_first = next_case;
+        current_count = 0;
+        if (next_case < cases)
+          current_set = case_set[next_case];
+        while (current_count < COLUMNS && next_case < cases && case_set[next_case] == current_set) begin
+          current_count++;
+          next_case++;
+        end
+        for (int column = 0; column < COLUMNS; column++) begin
+          input_level[column]  = (column < current_count) ? case_level[current_first + column] : 500.5;
+          input_offset[column] = (column < current_count) ? case_offset[current_first + column] : 0.0;
+        end
+        -> inputs_changed;
+      end
+
+      // Codes of the previous row are captured at the start of clock 1.
+      if (dut.count == VALID_START) begin
+        if (valid !== have_previous)
+          fail("valid flag wrong");
+        if (have_previous)
+          for (int column = 0; column < previous_count; column++)
+            check_column(column, previous_first + column);
+        for (int ramp = 1; ramp <= 3; ramp++)
+          correction[ramp] = CORRECTION_BITS'(correction_of(current_set, ramp));
+        if (have_previous && current_count == 0) begin
+          $display("%0d passed, %0d failed", passed, failed);
+          $finish(0);
+        end
+      end
+    end
+  end
+
+endmodule

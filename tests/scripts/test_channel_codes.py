@@ -1,0 +1,85 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+import channel_codes  # noqa: E402
+
+LSB = 0.85 / 1088
+
+
+def run_log(codes, levels, valid=1.8, over=(0.0, 0.0)):
+    lines = [f"read_valid = {valid}"]
+    for column, code in enumerate(codes):
+        lines.append(f"read_over{column} = {over[column]}")
+        lines += [f"read_code{column}_{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(10)]
+        lines.append(f"input{column} = {0.375 + levels[column] * LSB}")
+    return "\n".join(lines) + "\n"
+
+
+def decode(text):
+    return channel_codes.decode(channel_codes.read_values(text), 1.8, 0.375, 1.225)
+
+
+def test_exact_codes():
+    figures = decode(run_log([385, 512], [417.5, 544.5]))
+    assert (figures["code0"], figures["code1"]) == (385, 512)
+    assert figures["code_error_lsb"] == 0
+
+
+def test_bit_weights():
+    # 1 and 512 differ in every weight but the lowest and highest bit
+    figures = decode(run_log([1, 512], [33.5, 544.5]))
+    assert (figures["code0"], figures["code1"]) == (1, 512)
+
+
+@pytest.mark.parametrize("codes, worst", [([387, 511], 2), ([384, 515], 3)])
+def test_worst_column_in_both_orders(codes, worst):
+    assert decode(run_log(codes, [417.5, 544.5]))["code_error_lsb"] == worst
+
+
+def test_ideal_code_edges():
+    assert channel_codes.ideal_code(0.375 + 417.5 * LSB, 0.375, 1.225) == 385
+    assert channel_codes.ideal_code(0.375 + 417.0 * LSB, 0.375, 1.225) == 385
+    assert channel_codes.ideal_code(0.375 + 416.99 * LSB, 0.375, 1.225) == 384
+    assert channel_codes.ideal_code(0.375 + 10 * LSB, 0.375, 1.225) == 0
+    assert channel_codes.ideal_code(0.375 + 1080 * LSB, 0.375, 1.225) == 1023
+
+
+def test_missing_bit_fails():
+    text = "\n".join(line for line in run_log([385, 512], [417.5, 544.5]).split("\n") if not line.startswith("read_code1_4 "))
+    with pytest.raises(channel_codes.ResultError, match="read_code1_4"):
+        decode(text)
+
+
+def test_garbled_value_fails():
+    text = run_log([385, 512], [417.5, 544.5]).replace("input1 = ", "input1 = 0.8x", 1)
+    with pytest.raises(channel_codes.ResultError, match="input1"):
+        decode(text)
+
+
+def test_unresolved_level_fails():
+    text = run_log([385, 512], [417.5, 544.5]).replace("read_code0_0 = 1.8", "read_code0_0 = 0.9")
+    with pytest.raises(channel_codes.ResultError, match="neither low nor high"):
+        decode(text)
+
+
+def test_invalid_row_fails():
+    with pytest.raises(channel_codes.ResultError, match="valid"):
+        decode(run_log([385, 512], [417.5, 544.5], valid=0.0))
+
+
+def test_missing_log_exits_nonzero(tmp_path):
+    done = subprocess.run([sys.executable, ROOT / "scripts/channel_codes.py", tmp_path / "run.log"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "does not exist" in done.stderr
+
+
+def test_command_line_prints_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(run_log([386, 512], [417.5, 544.5]))
+    done = subprocess.run([sys.executable, ROOT / "scripts/channel_codes.py", log], capture_output=True, text=True, check=True)
+    assert "code_error_lsb = 1" in done.stdout.split("\n")
