@@ -17,13 +17,19 @@ define compile
 	@if grep -qiE 'warning|sorry' $@.log; then rm -f $@; exit 1; fi
 endef
 
-.PHONY: all rtl cosim levels test test-rtl test-cosim test-scripts logic-figures clean $(BENCHES)
+.PHONY: tools all rtl cosim levels test test-rtl test-cosim test-scripts logic-figures clean $(BENCHES)
 
 CONFIG  := signoff/mrss_adc.toml
 CORNER  ?= tt
 BENCHES := channel buffer_step buffer_loop power ramp_offset fine_taps cal_levels sampling line_noise startup
 
-all: rtl cosim levels
+all: tools rtl cosim levels
+
+# A missing tool or kit stops here with its name.
+tools:
+	@for tool in $(IVERILOG) $(VVP) $(NGSPICE) signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT has no sky130A" >&2; exit 1; }
 
 # LEVEL NETLISTS
 # The generator and column netlists are written by a script; a stale copy fails the build.
@@ -77,7 +83,7 @@ logic-figures: $(BUILD)/rtl/tb_reset.vvp
 
 # BENCHES
 # One bench at one corner, for example: make channel CORNER=ss_cold
-$(BENCHES): cosim
+$(BENCHES): tools cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/signoff/$@-$(CORNER)
 
 clean:

@@ -125,9 +125,9 @@ let buffer_power_mw = 1e3*(analog_w - bias_w)
 
 * COUNT CHECK
 * Every line must climb 319 LSB over the count.
-meas tran lsb_start find v(vrefh) at=526n
-meas tran lsb_low find v(vrefl) at=526n
-let lsb_now = (lsb_start - lsb_low)/1088
+meas tran top_level find v(vrefh) at=526n
+meas tran bottom_level find v(vrefl) at=526n
+let lsb_now = (top_level - bottom_level)/1088
 let count_span_lsb = 1e3
 foreach i 0 1 2 3
   meas tran first find v(line$i) at=570n

@@ -16,10 +16,16 @@ XM2 d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Auto-zero uses minimum nMOS switches only. A pMOS half injected three times the charge
-* and left 1.2 LSB of offset, and d1 stays under vdd - 0.55 V at every corner.
+* Auto-zero uses nMOS switches only, since a pMOS half injected three times the charge and
+* left 1.2 LSB of offset. 3 um carries the first stage's return current at 105 C.
 XMZ1 g1 az d1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMZ2 g2 az d2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* half-size dummies on the complement take back most of the switch charge
+XMD1 g1 azb g1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMD2 g2 azb g2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMAZP azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMAZN azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGE 2
 * 50 fF coupling against about 10 fF of gate keeps 80 % of the stage 1 swing
