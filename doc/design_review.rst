@@ -23,7 +23,8 @@ in ``signoff/pending`` with its figure.
      - Each outer unit is the switch in series with a shortened res_high_po unit, the switch
        under 0.1 Ru at ss_cold at its worst tap. pMOS outer and sense switches sit in n-wells
        tied to their own coarse tap.
-     - ``fine_taps`` bench, rows ``fine_tap_error`` and ``fine_switch_ratio`` at every corner
+     - ``fine_taps`` bench, rows ``fine_tap_error``, ``fine_switch_ratio`` and
+       ``fine_boundary_settle`` at every corner
    * - R2
      - Calibrating at a coarse tap puts the dither on the outer step, which differs between
        ramps, and leaves 0.625 LSB of residual offset.
@@ -51,7 +52,8 @@ in ``signoff/pending`` with its figure.
      - Five corners cross the transistors with the passives (tt, ss_cold, ss_hot, ff_cold,
        ff_hot).
      - every bench runs at the five corners of the configuration; the ff, 105 C, 1.62 V
-       crossing is not run yet
+       crossing was run once outside CI on the buffer, calibration reference, sampling and
+       start-up benches, and not yet on the ladder, power and channel benches
    * - R6
      - Eight conversions a ramp leave 0.2 LSB rms in each offset estimate, and a fixed seed
        fails the calibrated row with a probability near 90 %.
@@ -94,8 +96,10 @@ in ``signoff/pending`` with its figure.
      - A black row after a white one steps the column capacitor 1055 LSB, not 290, and a 3 uA
        first stage needs 137 ns to slew it, against 125 ns of auto-zero.
      - serious
-     - The first stage runs at 20 uA, and the ``sampling`` bench starts each case from the
-       previous row's ramp end, white then black and black then white included.
+     - The first stage runs at 20 uA with 3 um auto-zero switches. The ``channel`` bench starts
+       its column capacitors at the ends of ramps 3 and 0, and the ``sampling`` bench starts
+       each case from the previous row's ramp end, white then black and black then white
+       included. The hot corners still miss 0.05 LSB for black then white.
      - ``sampling`` bench, row ``sampling_settle``
    * - S2
      - Corrections of 0.49 and 0.51 give 10-bit outputs 511 and 513 on either side of L = 544,

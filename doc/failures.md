@@ -19,6 +19,11 @@ and corner that showed them.
   tail, limited the current. Switches of 1.5 um gave 0.02 LSB at tt and 2.9 LSB at ss_hot, and
   switches of 3 um give 0.003 LSB at tt, 0.45 LSB at ss_hot and 0.16 LSB at ff_hot. The hot
   corners are still above the 0.05 LSB limit and stay on the pending list.
+- **Switch charge moved with the switch size.** The 3 um auto-zero switches spread the
+  comparator's trip point from -0.42 LSB (ss_cold) to +0.85 LSB (ff_hot), and 6 um switches
+  reached -1.7 LSB at ss_cold. Half-size dummies on the complement of az take back most of the
+  charge, giving -0.15 to +0.86 LSB. The rest at ff_hot is about 0.5 LSB of offset and 0.3 LSB
+  of delay, found by repeating the test ramp at half the slope.
 
 ## Ramp buffers
 
@@ -39,8 +44,26 @@ and corner that showed them.
   1.4 kohm give 14.4 ns at ss_hot, with the coarse-ladder loading up from 0.044 to 0.071 LSB.
 - **Segment changes disturb the coarse ladder.** The wide outer switches' channel and gate charge
   moves the middle coarse taps by up to about 100 mV at each segment change, and all four
-  outputs need 42 to 44 ns to come back within 0.5 LSB. Stronger select drivers cut this to 34 ns
-  at tt in a trial. Not fixed yet.
+  outputs need 42 to 44 ns to come back within 0.5 LSB. In the `channel` bench both columns
+  then trip at the segment change before their crossing, because the comparator is still high
+  from the kick when the logic samples it 50 ns later. The codes are 383 for 385 and 511 for 512
+  at every corner. Select drivers of inv_8 and buf_4 cut the settling to 34 ns at tt, and two
+  clkbuf_16 with two clkinv_16 on every segment line to 12.8 ns at tt and 18.3 ns at ss_cold,
+  but with those drivers the channel transient ran past 20 minutes at tt, so the generator keeps
+  buf_2 and inv_2 for now. Smaller outer switches (deep n-well nMOS on their own tap) and
+  charge-cancelling dummies are the next steps.
+
+## Generator noise and offset
+
+- **Line noise over budget.** `line_noise` gives 0.21 to 0.27 LSB rms against 0.2. At ramp 1,
+  n = 304, tt, the folded sinks of `ramp_buffer_p` give 78 and 76 uV of the 176 uV total, the
+  bias mirror and diode 49 and 40 uV, the input pair 38 and 26 uV. Not fixed yet. The sinks
+  have no headroom for degeneration at the 0.18 V fold node, so the next step is a filtered bias
+  gate and a lower sink gm.
+- **Uncalibrated ramp offset under mismatch.** `ramp_offset` at tt over 16 samples gives 1.3
+  to 6.9 LSB against the 2 LSB stretch goal, with each ramp's error almost the same at n = 48
+  and n = 304. The buffer pair offset dominates (ramp 1 at 2.6 LSB sigma). Calibration covers up
+  to 15 LSB.
 
 ## Benches and tools
 
@@ -50,5 +73,7 @@ and corner that showed them.
   gave the same result. `alterparam` with `reset` is used instead.
 - **Vectors vanish across `reset`.** In a `.control` loop, vectors made after an analysis go with
   its plot. The sampling and ladder benches create their loop vectors in the `const` plot first.
+- **The power bench took 18 minutes at tt.** The maximum step follows the printed step, so
+  `tran 0.5n` forced half-nanosecond steps. `tran 5n` gives the same average to six digits.
 - **The channel transient took over 20 minutes at tt.** Device evaluation dominated (42 of 63 s
   for 1 us). KLU cut the analysis time by about 45 %.
