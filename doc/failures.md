@@ -43,15 +43,30 @@ and corner that showed them.
   sampling capacitor, because the switch junctions make the load 0.7 pF, not 0.5 pF. Units of
   1.4 kohm give 14.4 ns at ss_hot, with the coarse-ladder loading up from 0.044 to 0.071 LSB.
 - **Segment changes disturb the coarse ladder.** The wide outer switches' channel and gate charge
-  moves the middle coarse taps by up to about 100 mV at each segment change, and all four
-  outputs need 42 to 44 ns to come back within 0.5 LSB. In the `channel` bench both columns
-  then trip at the segment change before their crossing, because the comparator is still high
-  from the kick when the logic samples it 50 ns later. The codes are 383 for 385 and 511 for 512
-  at every corner. Select drivers of inv_8 and buf_4 cut the settling to 34 ns at tt, and two
-  clkbuf_16 with two clkinv_16 on every segment line to 12.8 ns at tt and 18.3 ns at ss_cold,
-  but with those drivers the channel transient ran past 20 minutes at tt, so the generator keeps
-  buf_2 and inv_2 for now. Smaller outer switches (deep n-well nMOS on their own tap) and
-  charge-cancelling dummies are the next steps.
+  kicks the middle coarse taps by up to 90 mV at each segment change, and all four outputs need
+  42 to 44 ns to come back within 0.5 LSB. In the `channel` bench both columns then trip at the
+  segment change before their crossing, because the comparator is still high from the kick when
+  the logic samples it 50 ns later. The codes are 383 for 385 and 511 for 512 at every corner.
+  The buf_2 and inv_2 segment drivers fall in about 2 ns but rise in 6 to 13 ns, so the switches
+  turning off inject their charge well before the ones turning on, and the net kick excites the
+  coarse ladder's slowest response (about 12 ns, set mostly by the pMOS switch gates). Trials on
+  `fine_taps`, settling time in ns:
+
+  | Segment drivers | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | buf_2, inv_2 (kept) | 42.9 | 44.2 | 43.4 | 43.7 | 42.4 |
+  | buf_8, inv_8 | 35.6 | | | | |
+  | buf_16, inv_16 | 29.9 | | | | |
+  | one clkbuf_16, one clkinv_16 | 14.0 | 21.4 | 31.7 | 27.1 | 13.3 |
+  | two clkbuf_16, two clkinv_16 | 12.8 | 18.3 | 27.9 | 23.4 | 11.5 |
+  | the same with half-size pMOS dummies | 18.6 | 19.4 | 34.2 | 21.4 | 17.1 |
+  | deep n-well nMOS on their tap, half width | | | 22.8 | 26.7 | |
+
+  The ff_hot figure with two clock buffers comes from a hand run of the bench's transient part.
+  With those drivers the channel transient ran past 20 minutes at tt and the bench's DC sweep fell
+  back to gmin stepping, so the generator keeps buf_2 and inv_2 for now. About 30 fC of leftover
+  imbalance (3 % of the switch charge) is enough to miss 20 ns, so the next step is edge timing
+  that holds at every corner together with smaller outer switches.
 
 ## Generator noise and offset
 
