@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Decodes the two column codes that benches/channel.sp read back, and prints their errors.
-
-Reads run.log in $SIGNOFF_DIR (or the file named on the command line). Each column's code
-is ten bits read_codeC_B, its flag read_overC and the row's read_valid, all in volts, and the
-pixel level inputC in volts. A missing or unreadable value is an error, never a zero.
-"""
 import math
 import os
 import re

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes spice/ramp_generator.spice and spice/column.spice, whose select fan-out is regular."""
 import sys
 from pathlib import Path
 
