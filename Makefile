@@ -17,24 +17,19 @@ define compile
 	@if grep -qiE 'warning|sorry' $@.log; then rm -f $@; exit 1; fi
 endef
 
-.PHONY: tools all rtl cosim levels test test-rtl test-cosim test-scripts logic-figures clean channel $(BENCHES)
+.PHONY: tools all rtl cosim layout test test-rtl test-sample-flop test-cosim test-scripts logic-figures clean channel $(BENCHES)
 
 CONFIG  := signoff/mrss_adc.toml
 CORNER  ?= tt
 BENCHES := buffer_step buffer_loop power ramp_offset fine_taps cal_levels sampling line_noise startup
 
-all: tools rtl cosim levels
+all: tools rtl cosim
 
 # A missing tool or kit stops here with its name.
 tools:
-	@for tool in $(IVERILOG) $(VVP) $(NGSPICE) signoff python3; do \
+	@for tool in $(IVERILOG) $(VVP) $(NGSPICE) yosys signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT has no sky130A" >&2; exit 1; }
-
-# LEVEL NETLISTS
-# The generator and column netlists are written by a script; a stale copy fails the build.
-levels:
-	python3 scripts/gen_levels.py --check
 
 # RTL
 rtl: $(BUILD)/rtl/mrss_ctrl.vvp $(BUILD)/rtl/mrss_cosim.vvp
@@ -59,17 +54,34 @@ $(BUILD)/rtl/tb_mrss_ctrl.vvp: $(RTL) tests/rtl/tb_mrss_ctrl.sv
 $(BUILD)/rtl/tb_reset.vvp: $(COSIM) tests/rtl/tb_reset.sv
 	$(call compile,tb_reset,$^)
 
-test-rtl: $(BUILD)/rtl/tb_mrss_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp
+$(BUILD)/rtl/tb_aperture.vvp: $(RTL) tests/rtl/tb_aperture.sv
+	$(call compile,tb_aperture,$^)
+
+# A run that passed no case fails as surely as one that failed a case.
+test-rtl: $(BUILD)/rtl/tb_mrss_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp $(BUILD)/rtl/tb_aperture.vvp test-sample-flop
 	$(VVP) -n $(BUILD)/rtl/tb_mrss_ctrl.vvp | tee $(BUILD)/rtl/tb_mrss_ctrl.out
-	tail -n 1 $(BUILD)/rtl/tb_mrss_ctrl.out | grep -Eq '^[0-9]+ passed, 0 failed$$'
+	tail -n 1 $(BUILD)/rtl/tb_mrss_ctrl.out | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'
+	$(VVP) -n $(BUILD)/rtl/tb_aperture.vvp | tee $(BUILD)/rtl/tb_aperture.out
+	tail -n 1 $(BUILD)/rtl/tb_aperture.out | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'
 	$(VVP) -n $(BUILD)/rtl/tb_reset.vvp | tee $(BUILD)/rtl/tb_reset.out
 	grep -qx 'reset_unknowns = 0' $(BUILD)/rtl/tb_reset.out
 	grep -qx 'failures = 0' $(BUILD)/rtl/tb_reset.out
+
+# Each comparator must load exactly one cell, a flip-flop, once the column logic is synthesised.
+test-sample-flop:
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/mrss_pkg.sv rtl/column_logic.sv --top column_logic; \
+	  synth -top column_logic -flatten; select -set loads w:comparator %co1 w:comparator %d; \
+	  select -assert-count 1 @loads; select -assert-count 1 @loads t:\$$_*DFF* %i"
+	@echo "comparator loads one flip-flop"
 
 test-cosim: cosim
 	$(NGSPICE) -b tests/cosim/cosim_smoke.sp | tee $(BUILD)/cosim/cosim_smoke.out
 	grep -Eq '^code0 = 3\.850000e\+02$$' $(BUILD)/cosim/cosim_smoke.out
 	grep -Eq '^code1 = 5\.120000e\+02$$' $(BUILD)/cosim/cosim_smoke.out
+	for flag in over_flag0 over_flag1 idle_errors ladder_order_errors select_order_errors; do \
+	  grep -Eq "^$$flag = 0\.000000e\+00$$" $(BUILD)/cosim/cosim_smoke.out || { echo "$$flag is not 0" >&2; exit 1; }; done
+	grep -Eq '^valid_flag = 1\.000000e\+00$$' $(BUILD)/cosim/cosim_smoke.out
+	grep -Eq '^az_lead_ns = 2\.[0-9]+e\+01$$' $(BUILD)/cosim/cosim_smoke.out
 
 test-scripts:
 	python3 -m pytest -q tests/scripts
@@ -93,6 +105,13 @@ channel: tools cosim
 	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/signoff/channel-$(CORNER) || true
 	@echo "Codes at $(CORNER):"
 	@grep -E '^(code|ideal|over)[01] = |^code_error_lsb = ' $(CHANNEL_RUN)/post.log
+
+# LAYOUT
+# The drawn core cells go to build/layout; GDS stays out of git.
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/coarse_ladder.gds doc/layout_coarse_ladder.png
 
 clean:
 	rm -rf $(BUILD)

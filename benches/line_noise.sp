@@ -40,11 +40,15 @@ btap16 tap16_source 0 v = abs(v(n) - 32*floor(v(n)/32 + 1/64) - 16) < 0.5 ? {vdd
 rtap16 tap16_source tap16 100
 vlow low_source 0 0
 rlow low_source low 100
+* calibration selects of a normal row, overlap 0 and step 4
+vhigh high_source 0 {vdd}
+rhigh high_source high 100
 
 * GENERATOR
 xgenerator vrefl vrefh seg0 low low low low low low low low seg9
 + low tap1 low low low low low low low low low low low low low low tap16 low low low low low low low low low low low low low low low
-+ iref line0 line1 line2 line3 vbn vdda vddd vss ramp_generator
++ high low low low low low low high low low low
++ iref line0 line1 line2 line3 cal vbn vdda vddd vss ramp_generator
 
 .control
 * Keep the default solver. KLU gives wrong .noise results.

@@ -8,7 +8,11 @@ Ramp-to-ramp offset at the calibration levels
 .include ../spice/ramp_buffer_n.spice
 .include ../spice/bias.spice
 .include ../spice/ramp_line.spice
+.include ../spice/cal_ref.spice
+.include ../spice/ramp_select.spice
+.include ../spice/comparator.spice
 .include ../spice/ramp_generator.spice
+.include ../spice/column.spice
 .param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
 
 * SUPPLIES
@@ -37,11 +41,17 @@ vtap16 tap16_source 0 {vdd}
 rtap16 tap16_source tap16 100
 vlow low_source 0 0
 rlow low_source low 100
+* calibration selects of a normal row, overlap 0 and step 4
+vhigh high_source 0 {vdd}
+rhigh high_source high 100
 
 * GENERATOR
 xgenerator vrefl vrefh low seg1 low low low low low low low seg9
 + low low low low low low low low low low low low low low low low tap16 low low low low low low low low low low low low low low low
-+ iref line0 line1 line2 line3 vbn vdda vddd vss ramp_generator
++ high low low low low low low high low low low
++ iref line0 line1 line2 line3 cal vbn vdda vddd vss ramp_generator
+* test column with its switches open, as in the count of a normal row on another line
+xtest cal line0 line1 line2 line3 low low low low low low test_out vbn vdda vddd vss column
 
 .control
 save line0 line1 line2 line3 vrefl vrefh

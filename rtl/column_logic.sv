@@ -5,12 +5,12 @@ module column_logic
 (
   input  logic                  clock,
   input  logic                  reset_n,
-  input  phase_t                next_phase,     // phase of the clock that the next rising edge starts
-  input  logic                  decide_first,   // this rising edge latches decision 1
-  input  logic                  decide_second,  // this rising edge latches decision 2
-  input  logic                  clear,          // this rising edge ends the select clock
-  input  logic                  sample,         // this rising edge ends a count clock
-  input  logic [LEVEL_BITS-1:0] level,          // n held during the clock that is ending
+  input  phase_t                target_phase,   // phase of the clock after this one
+  input  logic                  take_first,     // this rising edge ends the clock after decision 1
+  input  logic                  take_second,    // this rising edge ends the clock after decision 2
+  input  logic                  clear,          // this rising edge ends the first count clock
+  input  logic                  seen,           // compare_q holds a count sample at this rising edge
+  input  logic [LEVEL_BITS-1:0] sampled_level,  // n of the clock whose end compare_q sampled
   input  logic                  comparator,
   output logic                  samp,
   output logic [3:0]            sel,
@@ -19,17 +19,26 @@ module column_logic
   output logic                  found
 );
 
-  logic       decision_first;                   // input above line 2
-  logic       decision_second;                  // input above line 1 or 3
-  logic       first_now, second_now;
-  logic [4:0] switch_want;                      // {samp, sel}, set on the rising edge
-  logic [4:0] switch_held;                      // switch_want, one falling edge later
-  logic [4:0] switch_next;
+  // COMPARATOR SAMPLE
+  // The comparator is asynchronous to the clock, so it enters exactly one flop, and every
+  // decision, select and stored level is taken from that flop.
+  logic compare_q;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      compare_q <= 1'b0;
+    else
+      compare_q <= comparator;
+  end
 
   // DECISIONS
   // A comparator seen high means the line stands above the input.
-  assign first_now  = decide_first  ? !comparator : decision_first;
-  assign second_now = decide_second ? !comparator : decision_second;
+  logic decision_first;                         // input above line 2
+  logic decision_second;                        // input above line 1 or 3
+  logic first_now, second_now;
+
+  assign first_now  = take_first  ? !compare_q : decision_first;
+  assign second_now = take_second ? !compare_q : decision_second;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -44,35 +53,42 @@ module column_logic
   assign ramp = {decision_first, decision_second};
 
   // SWITCH TARGETS
+  // Computed in the second half of a clock for the next one. During the clock after a
+  // decision sample, compare_q already holds that decision.
+  logic [4:0] target;                           // {samp, sel}
+
   always_comb begin
-    switch_next = 5'b0;
-    case (next_phase)
-      PHASE_SAMPLE:        switch_next[4] = 1'b1;
-      PHASE_DECIDE_FIRST:  switch_next[2] = 1'b1;
-      PHASE_DECIDE_SECOND: switch_next[first_now ? 3 : 1] = 1'b1;
-      PHASE_CONVERT:       switch_next[{first_now, second_now}] = 1'b1;
-      default:             switch_next = 5'b0;
+    target = 5'b0;
+    case (target_phase)
+      PHASE_SAMPLE:        target[4] = 1'b1;
+      PHASE_DECIDE_FIRST:  target[2] = 1'b1;
+      PHASE_DECIDE_SECOND: target[first_now ? 3 : 1] = 1'b1;
+      PHASE_CONVERT:       target[{first_now, second_now}] = 1'b1;
+      default:             target = 5'b0;
     endcase
   end
 
   // BREAK BEFORE MAKE
-  // A switch opens on the rising edge and closes on the next falling edge,
-  // so two switches of a column are never on together.
-  always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n)
-      switch_want <= 5'b0;
-    else
-      switch_want <= switch_next;
-  end
+  // A switch that leaves the target opens on the falling edge and one that joins it closes
+  // on the next rising edge, so two switches of a column are never on together.
+  logic [4:0] switch_next;                      // falling edge
+  logic [4:0] switch_now;                       // rising edge
 
   always_ff @(negedge clock or negedge reset_n) begin
     if (!reset_n)
-      switch_held <= 5'b0;
+      switch_next <= 5'b0;
     else
-      switch_held <= switch_want;
+      switch_next <= target;
   end
 
-  assign {samp, sel} = switch_want & switch_held;
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      switch_now <= 5'b0;
+    else
+      switch_now <= switch_next;
+  end
+
+  assign {samp, sel} = switch_now & switch_next;
 
   // STORED LEVEL
   always_ff @(posedge clock or negedge reset_n) begin
@@ -82,8 +98,8 @@ module column_logic
     end else if (clear) begin
       stored_level <= '0;
       found        <= 1'b0;
-    end else if (sample && comparator && !found) begin
-      stored_level <= level;
+    end else if (seen && compare_q && !found) begin
+      stored_level <= sampled_level;
       found        <= 1'b1;
     end
   end

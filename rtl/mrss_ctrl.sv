@@ -19,15 +19,17 @@ module mrss_ctrl
   output logic [COLUMNS-1:0][CORRECTED_BITS-1:0]   corrected,
   output logic [COLUMNS-1:0][9:0]                  code,
   output logic [COLUMNS-1:0]                       over,
-  output logic                                     valid
+  output logic                                     valid,
+  output logic [2:0]                               cal_overlap, // one-hot cal_ref overlap
+  output logic [7:0]                               cal_step     // one-hot eighth of an LSB
 );
 
   logic [8:0]            count;                 // clock within the row
   logic [8:0]            count_next;
   logic [LEVEL_BITS-1:0] level_next;
-  phase_t                next_phase;
-  logic                  decide_first, decide_second, clear, sample, capture;
-  logic                  az_want, az_keep;
+  logic [LEVEL_BITS-1:0] sampled_level;         // n of the clock that just ended
+  phase_t                target_phase;
+  logic                  take_first, take_second, clear, seen, capture;
   logic                  converting;            // a count phase has begun since reset
   logic                  row_done;
 
@@ -51,55 +53,55 @@ module mrss_ctrl
   end
 
   // STROBES FOR THE EDGE THAT ENDS THIS CLOCK
-  assign decide_first  = (count == FIRST_DECIDE);
-  assign decide_second = (count == SECOND_DECIDE);
-  assign clear         = (count == SELECT_CLOCK);
-  assign sample        = (count >= COUNT_START);
-  assign capture       = (count == 0);
+  // Each column's comparator flop holds the sample of the previous edge, so every strobe that
+  // reads it comes one clock after the sample it uses.
+  assign take_first  = (count == FIRST_DECIDE + 1);
+  assign take_second = (count == SECOND_DECIDE + 1);
+  assign clear       = (count == COUNT_START);
+  assign seen        = (count > COUNT_START) || (count == 0);
+  assign capture     = (count == CAPTURE_CLOCK);
 
+  // Phase of the clock after this one, for the switch targets set on the falling edge.
   always_comb begin
-    if (count_next <= SAMPLE_END)
-      next_phase = PHASE_SAMPLE;
-    else if (count_next <= FIRST_DECIDE)
-      next_phase = PHASE_DECIDE_FIRST;
-    else if (count_next <= SECOND_DECIDE)
-      next_phase = PHASE_DECIDE_SECOND;
+    if (count_next == 0 || count_next >= COUNT_START)
+      target_phase = PHASE_CONVERT;
+    else if (count_next <= SAMPLE_END)
+      target_phase = PHASE_SAMPLE;
+    else if (count_next <= FIRST_DECIDE + 1)
+      target_phase = PHASE_DECIDE_FIRST;
     else
-      next_phase = PHASE_CONVERT;
+      target_phase = PHASE_DECIDE_SECOND;
   end
 
   // AUTO-ZERO
-  // Released on the falling edge of the last sample clock, half a clock before samp opens.
+  // Held through clocks 0 to 2 and released on the rising edge half a clock before samp opens.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
-      az_want <= 1'b0;
+      az <= 1'b0;
     else
-      az_want <= (count_next <= SAMPLE_END);
+      az <= (count_next <= AZ_END);
   end
-
-  always_ff @(negedge clock or negedge reset_n) begin
-    if (!reset_n)
-      az_keep <= 1'b1;
-    else
-      az_keep <= (count != SAMPLE_END);
-  end
-
-  assign az = az_want & az_keep;
 
   // RAMP LEVEL AND LADDER SELECTS
   assign level_next = level_at(count_next);
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      level <= LEVEL_BITS'(PARK_LEVEL);
-      seg   <= 10'b1 << (PARK_LEVEL / 32);
-      tap   <= 32'b1 << (PARK_LEVEL % 32);
+      level         <= LEVEL_BITS'(PARK_LEVEL);
+      sampled_level <= LEVEL_BITS'(PARK_LEVEL);
+      seg           <= 10'b1 << (PARK_LEVEL / 32);
+      tap           <= 32'b1 << (PARK_LEVEL % 32);
     end else begin
-      level <= level_next;
-      seg   <= 10'b1 << level_next[8:5];
-      tap   <= 32'b1 << level_next[4:0];
+      level         <= level_next;
+      sampled_level <= level;
+      seg           <= 10'b1 << level_next[8:5];
+      tap           <= 32'b1 << level_next[4:0];
     end
   end
+
+  // CALIBRATION REFERENCE
+  assign cal_overlap = CAL_OVERLAP_ROW;
+  assign cal_step    = CAL_STEP_ROW;
 
   // ROW VALID
   // The row cut short by reset is never captured.
@@ -120,6 +122,7 @@ module mrss_ctrl
     logic [1:0]            ramp;
     logic [LEVEL_BITS-1:0] stored_level;
     logic                  found;
+    logic                  first_sample;    // tripped at n = 0 on a ramp that starts above it
     int                    raw_value, sum, rounded;
     logic [RAW_BITS-1:0]       raw_q;
     logic [CORRECTED_BITS-1:0] corrected_q;
@@ -127,8 +130,8 @@ module mrss_ctrl
     logic                      over_q;
 
     column_logic unit (
-      .clock, .reset_n, .next_phase, .decide_first, .decide_second, .clear, .sample,
-      .level,
+      .clock, .reset_n, .target_phase, .take_first, .take_second, .clear, .seen,
+      .sampled_level,
       .comparator  (comparator[column]),
       .samp        (samp[column]),
       .sel         (sel[column]),
@@ -136,13 +139,16 @@ module mrss_ctrl
     );
 
     // CODE
-    // A column that never tripped is read as n = 320 and flagged.
+    // A column that never tripped is read as n = 320. The flag follows the outputs: it is set
+    // when either one clips, when the column never tripped, and when it tripped at the first
+    // sample of ramps 1 to 3, whose start lies above the input.
     always_comb begin
       raw_value = RAMP_SPACING * int'(ramp) - CODE_OFFSET
                 + (found ? int'(stored_level) : RAMP_STEPS);
       sum = raw_value * (1 << FRACTION_BITS)
           + ((ramp == 2'd0) ? 0 : int'($signed(correction[ramp])));
       rounded = (sum + (1 << (FRACTION_BITS - 1))) >>> FRACTION_BITS;
+      first_sample = found && (stored_level == '0) && (ramp != 2'd0);
     end
 
     always_ff @(posedge clock or negedge reset_n) begin
@@ -156,7 +162,7 @@ module mrss_ctrl
         corrected_q <= (sum < 0) ? '0
                      : (sum > (1 << CORRECTED_BITS) - 1) ? '1 : CORRECTED_BITS'(sum);
         code_q      <= (rounded < 0) ? '0 : (rounded > CODE_MAX) ? 10'(CODE_MAX) : 10'(rounded);
-        over_q      <= !found || raw_value < 0 || raw_value > CODE_MAX;
+        over_q      <= !found || first_sample || sum < 0 || rounded > CODE_MAX;
       end
     end
 

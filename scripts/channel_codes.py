@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-COLUMNS = 2
+COLUMNS = 12
 BITS = 10
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 

@@ -24,10 +24,13 @@ module tb_mrss_ctrl;
   logic [COLUMNS-1:0][RAW_BITS-1:0]       raw;
   logic [COLUMNS-1:0][CORRECTED_BITS-1:0] corrected;
   logic [COLUMNS-1:0][9:0]                code;
+  logic [2:0]                             cal_overlap;
+  logic [7:0]                             cal_step;
 
   mrss_ctrl #(.COLUMNS(COLUMNS)) dut (
     .clock, .reset_n, .comparator, .correction,
-    .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid
+    .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid,
+    .cal_overlap, .cal_step
   );
 
   always #(PERIOD / 2) clock = ~clock;
@@ -42,10 +45,15 @@ module tb_mrss_ctrl;
   endtask
 
   // CORRECTION SETS
-  // Set 1 exercises rounding up, rounding down and a negative correction.
+  // Set 1 exercises rounding up, rounding down and a negative correction. Sets 2 and 3 move
+  // every ramp by plus and minus 10 LSB, so the flag must follow the corrected output.
   function automatic int correction_of(input int set, input int ramp);
     if (set == 0 || ramp == 0)
       return 0;
+    if (set == 2)
+      return 80;
+    if (set == 3)
+      return -80;
     case (ramp)
       1: return 3;
       2: return 4;
@@ -101,7 +109,9 @@ module tb_mrss_ctrl;
     corrected_value = (sum < 0) ? 0 : (sum > 8191) ? 8191 : sum;
     rounded = (sum + 4) >>> 3;
     code_value = (rounded < 0) ? 0 : (rounded > CODE_MAX) ? CODE_MAX : rounded;
-    over_value = !found || raw_value < 0 || raw_value > CODE_MAX;
+    // The flag follows the outputs: a clipped code, no trip, or a trip at the first sample of a
+    // ramp that starts above the input.
+    over_value = !found || (found && n == 0 && ramp != 0) || sum < 0 || rounded > CODE_MAX;
   endtask
 
   // CASES
@@ -129,10 +139,15 @@ module tb_mrss_ctrl;
 
   // Every code is converted with exact decisions. Offsets of 30 LSB at the
   // decisions then land inputs on a neighbouring ramp, and set 1 adds corrections.
+  // Offsets of 40 LSB put inputs above the top or below the start of the chosen ramp,
+  // where the code no longer follows the transfer function and only the flag is checked
+  // against the reference. Sets 2 and 3 repeat the range ends with corrections of 10 LSB.
   task automatic build_cases();
     real offsets [3];
     real outside [14];
     real range_edges [4];
+    real beyond [6];
+    beyond = '{256.0, 320.0, 512.0, 576.0, 768.0, 832.0};
     offsets = '{0.0, 30.0, -30.0};
     outside = '{31.75, 31.25, 20.5, 5.5, 0.25, -3.0, 1056.25, 1056.75,
                 1060.5, 1080.25, 1086.5, 1087.5, 1090.0, 1100.0};
@@ -154,6 +169,20 @@ module tb_mrss_ctrl;
         add_case(k + 32.5, 0.0, 1);
     foreach (outside[i])
       add_case(outside[i], 0.0, 1);
+    for (int set = 2; set <= 3; set++) begin
+      for (int k = 0; k <= CODE_MAX; k++)
+        if (k < 20 || k > 1003 || near_edge(k))
+          add_case(k + 32.5, 0.0, set);
+      foreach (outside[i])
+        add_case(outside[i], 0.0, set);
+      add_case(1050.5, 0.0, set);
+      add_case(1060.5, 0.0, set);
+    end
+    foreach (beyond[i])
+      for (real level = beyond[i] - 12.0; level <= beyond[i] + 12.0; level += 1.0) begin
+        add_case(level + 0.5, 40.0, 0);
+        add_case(level + 0.5, -40.0, 0);
+      end
   endtask
 
   // CHECK ONE COLUMN
@@ -166,7 +195,7 @@ module tb_mrss_ctrl;
       && (code[column] == code_value) && (over[column] == over_value);
 
     // Transfer function: code k covers L = k + 32 to k + 33.
-    if (case_set[index] == 0) begin
+    if (case_set[index] == 0 && case_offset[index] <= 30.0 && case_offset[index] >= -30.0) begin
       ideal = $rtoi($floor(case_level[index] - 32.0));
       if (ideal < 0)
         ideal = 0;
@@ -270,7 +299,7 @@ module tb_mrss_ctrl;
         -> inputs_changed;
       end
 
-      // Codes of the previous row are captured at the start of clock 1.
+      // Codes of the previous row are captured at the end of clock 1 and read in clock 3.
       if (dut.count == VALID_START) begin
         if (valid !== have_previous)
           fail("valid flag wrong");

@@ -6,17 +6,25 @@ module tb_reset;
   localparam real RAMP_LAG = 4.0;
   localparam int  ROW      = 328;
 
-  logic [0:3]  inputs;
-  logic [0:19] switches;
-  logic [0:31] taps;
-  logic [0:22] results;
+  localparam int COLUMNS = 12;
 
-  mrss_cosim dut (.inputs, .switches, .taps, .results);
+  logic [0:13] inputs;
+  logic [0:23] control, selects_low, selects_high;
+  logic [0:31] taps;
+  logic [0:21] results01, results23, results45, results67, results89, results1011;
+
+  mrss_cosim dut (.inputs, .control, .taps, .selects_low, .selects_high, .results01, .results23,
+                  .results45, .results67, .results89, .results1011);
 
   logic clock = 1'b0;
   logic reset_n;
-  logic [1:0] comparator = 2'b00;
-  assign inputs = {clock, reset_n, comparator[0], comparator[1]};
+  logic [COLUMNS-1:0] comparator = '0;
+
+  assign inputs[0] = clock;
+  assign inputs[1] = reset_n;
+  for (genvar k = 0; k < COLUMNS; k++) begin : comparator_pins
+    assign inputs[2 + k] = comparator[k];
+  end
 
   always #(PERIOD / 2) clock = ~clock;
 
@@ -28,57 +36,85 @@ module tb_reset;
   endtask
 
   // PIN DECODE
-  logic       az, samp, valid;
-  logic [3:0] sel [2];
-  logic [9:0] seg, code [2];
+  logic        az, samp, valid;
+  logic [9:0]  seg;
   logic [31:0] tap;
-  logic       over [2];
+  logic [2:0]  cal_overlap;
+  logic [7:0]  cal_step;
+  logic [3:0]  sel [COLUMNS];
+  logic [9:0]  code [COLUMNS];
+  logic        over [COLUMNS];
+  logic [0:131] results;
 
-  assign az    = switches[0];
-  assign samp  = switches[1];
-  assign valid = results[0];
+  assign az    = control[0];
+  assign samp  = control[1];
+  assign valid = control[2];
+  assign results = {results01, results23, results45, results67, results89, results1011};
 
   for (genvar i = 0; i < 10; i++) begin : segment_pins
-    assign seg[i] = switches[10 + i];
+    assign seg[i] = control[3 + i];
+  end
+
+  for (genvar i = 0; i < 3; i++) begin : overlap_pins
+    assign cal_overlap[i] = control[13 + i];
+  end
+
+  for (genvar i = 0; i < 8; i++) begin : step_pins
+    assign cal_step[i] = control[16 + i];
   end
 
   for (genvar i = 0; i < 32; i++) begin : tap_pins
     assign tap[i] = taps[i];
   end
 
-  for (genvar column = 0; column < 2; column++) begin : column_pins
-    assign over[column] = results[1 + 11 * column];
+  for (genvar column = 0; column < COLUMNS; column++) begin : column_pins
+    assign over[column] = results[11 * column];
     for (genvar i = 0; i < 4; i++) begin : line
-      assign sel[column][i] = switches[2 + 4 * column + i];
+      if (column < 6) begin : low
+        assign sel[column][i] = selects_low[4 * column + i];
+      end else begin : high
+        assign sel[column][i] = selects_high[4 * (column - 6) + i];
+      end
     end
     for (genvar i = 0; i < 10; i++) begin : bits
-      assign code[column][i] = results[2 + 11 * column + i];
+      assign code[column][i] = results[11 * column + 1 + i];
     end
   end
 
   // IDEAL COMPARATOR
+  // Every column converts one of the two row inputs, even columns the first.
   real input_level [2];
   real line_level = 32.0;
 
   always @(seg, tap)
     line_level <= #(RAMP_LAG) 32.0 * $clog2(seg) + $clog2(tap);
 
-  always @(line_level, sel[0], sel[1], az)
-    for (int column = 0; column < 2; column++)
+  always @(line_level, az, selects_low, selects_high, input_level[0], input_level[1])
+    for (int column = 0; column < COLUMNS; column++) begin
+      logic [3:0] line;
+      for (int i = 0; i < 4; i++)
+        line[i] = (column < 6) ? selects_low[4 * column + i] : selects_high[4 * (column - 6) + i];
       if (az)
         comparator[column] = 1'b0;
-      else if (sel[column] != 4'b0)
-        comparator[column] = 256 * $clog2(sel[column]) + line_level > input_level[column];
+      else if (line != 4'b0)
+        comparator[column] = 256 * $clog2(line) + line_level > input_level[column % 2];
+    end
 
   // UNKNOWN OUTPUT BITS
-  logic [74:0] unknown_seen = '0;
-  bit          watching = 1'b0;
+  localparam int OUTPUTS = 24 + 32 + 24 + 24 + 132;
+  logic [OUTPUTS-1:0] unknown_seen = '0;
+  bit                 watching = 1'b0;
+  logic [0:OUTPUTS-1] outputs;
 
+  assign outputs = {control, taps, selects_low, selects_high, results};
+
+  // Each bit goes through a variable first, because $isunknown of a variable bit-select
+  // reports a false unknown in Icarus.
   always @(negedge clock)
     if (watching)
-      for (int i = 0; i < 75; i++) begin
+      for (int i = 0; i < OUTPUTS; i++) begin
         logic bit_value;
-        bit_value = (i < 20) ? switches[i] : (i < 52) ? taps[i - 20] : results[i - 52];
+        bit_value = outputs[i];
         if ($isunknown(bit_value))
           unknown_seen[i] = 1'b1;
       end
@@ -88,25 +124,29 @@ module tb_reset;
     do @(negedge clock); while (dut.ctrl.count != 0);
   endtask
 
-  // Codes of one row are read in clock 2 of the next.
+  // Codes of one row are read in clock 3 of the next.
   task automatic check_row(input real level0, input real level1,
                            input int code0, input bit over0, input int code1, input bit over1);
     wait_row_start();
     input_level[0] = level0;
     input_level[1] = level1;
     wait_row_start();
-    repeat (2) @(negedge clock);
+    repeat (3) @(negedge clock);
     if (!valid)
       fail("valid low after a full row");
-    if (code[0] != code0 || over[0] != over0 || code[1] != code1 || over[1] != over1)
-      fail($sformatf("L = %0.2f, %0.2f gave %0d %0b, %0d %0b", level0, level1,
-                     code[0], over[0], code[1], over[1]));
+    for (int column = 0; column < COLUMNS; column++)
+      if (code[column] != ((column % 2) ? code1 : code0) || over[column] != ((column % 2) ? over1 : over0))
+        fail($sformatf("column %0d: L = %0.2f, %0.2f gave %0d %0b", column, level0, level1,
+                       code[column], over[column]));
   endtask
 
   task automatic check_reset_state();
-    if (az || samp || sel[0] != 4'b0 || sel[1] != 4'b0 || valid
-        || seg != 10'b10 || tap != 32'b1)
+    if (az || samp || valid || seg != 10'b10 || tap != 32'b1
+        || cal_overlap != 3'b001 || cal_step != 8'b0001_0000)
       fail("outputs not in their reset state");
+    for (int column = 0; column < COLUMNS; column++)
+      if (sel[column] != 4'b0)
+        fail($sformatf("column %0d select on in reset", column));
   endtask
 
   initial begin
@@ -134,7 +174,7 @@ module tb_reset;
 
     // The row cut short is never reported.
     wait_row_start();
-    repeat (2) @(negedge clock);
+    repeat (3) @(negedge clock);
     if (valid)
       fail("valid after a row cut short by reset");
     check_row(417.5, 544.5, 385, 1'b0, 512, 1'b0);

@@ -10,8 +10,15 @@ import channel_codes  # noqa: E402
 
 LSB = 0.85 / 1088
 
+# The channel's eleven pixel inputs and the test column's calibration level, with their codes.
+LEVELS = [417.5, 544.5, 416.5, 418.5, 420.5, 672.5, 674.5, 676.5, 144.25, 720.5, 976.75, 304.5]
+CODES = [385, 512, 384, 386, 388, 640, 642, 644, 112, 688, 944, 272]
 
-def run_log(codes, levels, valid=1.8, over=(0.0, 0.0)):
+
+def run_log(codes, levels, valid=1.8, over=None):
+    codes = list(codes) + CODES[len(codes):]
+    levels = list(levels) + LEVELS[len(levels):]
+    over = over or [0.0] * len(codes)
     lines = [f"read_valid = {valid}"]
     for column, code in enumerate(codes):
         lines.append(f"read_over{column} = {over[column]}")
@@ -25,9 +32,16 @@ def decode(text):
 
 
 def test_exact_codes():
-    figures = decode(run_log([385, 512], [417.5, 544.5]))
-    assert (figures["code0"], figures["code1"]) == (385, 512)
+    figures = decode(run_log(CODES, LEVELS))
+    assert [figures[f"code{column}"] for column in range(12)] == CODES
+    assert [figures[f"ideal{column}"] for column in range(12)] == CODES
     assert figures["code_error_lsb"] == 0
+
+
+def test_every_column_is_read():
+    # an error in the last column, the test column, must reach the figure
+    codes = CODES[:11] + [275]
+    assert decode(run_log(codes, LEVELS))["code_error_lsb"] == 3
 
 
 def test_bit_weights():
@@ -36,7 +50,7 @@ def test_bit_weights():
     assert (figures["code0"], figures["code1"]) == (1, 512)
 
 
-@pytest.mark.parametrize("codes, worst", [([387, 511], 2), ([384, 515], 3)])
+@pytest.mark.parametrize("codes, worst", [([387, 511], 2), ([384, 515], 3), ([385, 512, 384, 386, 388, 643], 3)])
 def test_worst_column_in_both_orders(codes, worst):
     assert decode(run_log(codes, [417.5, 544.5]))["code_error_lsb"] == worst
 

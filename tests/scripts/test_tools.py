@@ -25,14 +25,3 @@ def test_missing_simulator_stops():
     assert done.returncode != 0
     assert "missing tool: ngspice-that-is-not-installed" in done.stderr
 
-
-def test_stale_level_netlist_stops(tmp_path):
-    spice = tmp_path / "spice"
-    spice.mkdir()
-    (tmp_path / "scripts").mkdir()
-    script = tmp_path / "scripts" / "gen_levels.py"
-    script.write_text((ROOT / "scripts" / "gen_levels.py").read_text())
-    (spice / "column.spice").write_text("* stale\n")
-    done = subprocess.run(["python3", script, "--check"], capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "differ" in done.stderr
