@@ -23,7 +23,7 @@ CONFIG  := signoff/mrss_adc.toml
 CORNER  ?= tt
 BENCHES := buffer_step buffer_loop power ramp_offset fine_taps cal_levels sampling line_noise startup
 
-all: tools rtl cosim
+all: tools rtl cosim layout
 
 # A missing tool or kit stops here with its name.
 tools:
@@ -84,7 +84,7 @@ test-cosim: cosim
 	grep -Eq '^az_lead_ns = 2\.[0-9]+e\+01$$' $(BUILD)/cosim/cosim_smoke.out
 
 test-scripts:
-	python3 -m pytest -q tests/scripts
+	python3 -m pytest -q tests/scripts tests/layout
 
 test: test-scripts test-rtl test-cosim
 

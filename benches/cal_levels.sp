@@ -3,6 +3,10 @@ calibration levels from cal_ref
 .param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
 .include ../spice/coarse_ladder.spice
 .include ../spice/cal_ref.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/ramp_select.spice
+.include ../spice/comparator.spice
+.include ../spice/column.spice
 
 * REFERENCES
 vrefl refl 0 {vrefl}
@@ -72,23 +76,20 @@ xbuf_e7 e7_a 0 0 vddd vddd e7 sky130_fd_sc_hd__buf_2
 xinv_e7 e7_a 0 0 vddd vddd e7b sky130_fd_sc_hd__inv_2
 
 * TEST COLUMN
-* The sampling capacitor is first held at the previous ramp end by the precharge gate, then
-* the sampling gate closes at 20 ns.
-vsamp samp_in 0 dc 0 pwl(0 0 20n 0 20.2n {vdd})
-rsamp samp_in samp_a 100
-xbuf_samp samp_a 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
-xinv_samp samp_a 0 0 vddd vddd sampb sky130_fd_sc_hd__inv_2
-xmsn out samp cs 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp out sampb cs vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* The real column, on cal_ref's output, runs the first clocks of a row as the controller does:
+* auto-zero from 0 ns, the previous row's line (held 290 LSB above the level) until 25 ns, the
+* input switch from 50 ns, auto-zero released at 150 ns.
+ibn vdda vbn 10u
+xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 vpre pre_src 0 dc 0
-rpre pre_src pre 100
-vhold hold_in 0 dc 0 pwl(0 {vdd} 15n {vdd} 15.2n 0)
-rhold hold_in hold_a 100
-xbuf_hold hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-xinv_hold hold_a 0 0 vddd vddd holdb sky130_fd_sc_hd__inv_2
-xmhn pre hold cs 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmhp pre holdb cs vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rpre pre_src line1 1k
+vaz az_in 0 dc 0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
+vsel sel_in 0 dc 0 pwl(0 {vdd} 25n {vdd} 25.2n 0)
+vsamp samp_in 0 dc 0 pwl(0 0 50n 0 50.2n {vdd})
+raz az_in az 100
+rsel sel_in sel1 100
+rsamp samp_in samp 100
+xtest out 0 line1 0 0 samp 0 sel1 0 0 az compare vbn vdda vddd 0 column
 
 .control
 let level_error_lsb = 0
@@ -96,6 +97,7 @@ let string_loading_lsb = 0
 let settle_tau_ns = 0
 let settle_time_ns = 0
 let unit = 0
+let level_of = vector(24)
 
 * STATIC LEVELS
 dc vn 0 23 1
@@ -114,6 +116,7 @@ set start8 = "$&start"
 let start = v(out)[16] + 290*unit
 set start16 = "$&start"
 let vhigh = v(vddd)[0]
+let const.level_of = v(out)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
   let shift = vecmax(abs(v(t$k) - v(u$k))/lsb)
   if shift > string_loading_lsb
@@ -122,57 +125,34 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
 end
 
 * SETTLING
-* Each overlap at m = 0, starting 290 LSB above its level. The time constant is taken
-* between the 10 % and 1 % points of the exponential tail.
-set vh = "$&vhigh"
-alter vhold dc = $vh
-alter vn dc = 0
-alter vpre dc = $start0
-tran 0.1n 220n
-linearize
-let final = v(cs)[2190]
-let error = abs(v(cs) - final)
-let late = vecmax((error gt 0.05*unit)*time) - 20n
-let t10 = vecmax((error gt 29*unit)*time)
-let t01 = vecmax((error gt 2.9*unit)*time)
-let tau = (t01 - t10)/2.3026
-if tau*1e9 > settle_tau_ns
-  let settle_tau_ns = tau*1e9
-end
-if late*1e9 > settle_time_ns
-  let settle_time_ns = late*1e9
-end
-alter vn dc = 8
-alter vpre dc = $start8
-tran 0.1n 220n
-linearize
-let final = v(cs)[2190]
-let error = abs(v(cs) - final)
-let late = vecmax((error gt 0.05*unit)*time) - 20n
-let t10 = vecmax((error gt 29*unit)*time)
-let t01 = vecmax((error gt 2.9*unit)*time)
-let tau = (t01 - t10)/2.3026
-if tau*1e9 > settle_tau_ns
-  let settle_tau_ns = tau*1e9
-end
-if late*1e9 > settle_time_ns
-  let settle_time_ns = late*1e9
-end
-alter vn dc = 16
-alter vpre dc = $start16
-tran 0.1n 220n
-linearize
-let final = v(cs)[2190]
-let error = abs(v(cs) - final)
-let late = vecmax((error gt 0.05*unit)*time) - 20n
-let t10 = vecmax((error gt 29*unit)*time)
-let t01 = vecmax((error gt 2.9*unit)*time)
-let tau = (t01 - t10)/2.3026
-if tau*1e9 > settle_tau_ns
-  let settle_tau_ns = tau*1e9
-end
-if late*1e9 > settle_time_ns
-  let settle_time_ns = late*1e9
+* Each overlap at m = 0, starting 290 LSB above its level. The error is read on the column's
+* sampling node against the static level, and the time constant is taken between the 10 % and
+* 1 % points of the exponential tail after the input switch closes.
+foreach case 0 8 16
+  alter vn dc = $case
+  if $case eq 0
+    alter vpre dc = $start0
+  end
+  if $case eq 8
+    alter vpre dc = $start8
+  end
+  if $case eq 16
+    alter vpre dc = $start16
+  end
+  tran 0.1n 150n
+  linearize
+  let final = const.level_of[$case]
+  let error = abs(v(xtest.x) - final)
+  let late = vecmax((error gt 0.05*unit)*time) - 50n
+  let t10 = vecmax((error gt 29*unit)*time)
+  let t01 = vecmax((error gt 2.9*unit)*time)
+  let tau = (t01 - t10)/2.3026
+  if tau*1e9 > settle_tau_ns
+    let settle_tau_ns = tau*1e9
+  end
+  if late*1e9 > settle_time_ns
+    let settle_time_ns = late*1e9
+  end
 end
 
 print level_error_lsb string_loading_lsb settle_tau_ns settle_time_ns

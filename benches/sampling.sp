@@ -31,11 +31,12 @@ Rline line r3 1k
 
 * PHASES
 * The previous row auto-zeroes, samples and moves to the line. The new row starts at clock 6 as
-* the controller runs it: the line opens and auto-zero closes on the rising edge, the input switch
-* closes on the falling edge, auto-zero opens half a clock before the input switch.
-Vaz az_in 0 pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+1n} 0 {6*tclk} 0 {6*tclk+1n} {vdd} {8.5*tclk} {vdd} {8.5*tclk+1n} 0)
-Vsamp samp_in 0 pwl(0 {vdd} {2.2*tclk} {vdd} {2.2*tclk+1n} 0 {6.5*tclk} 0 {6.5*tclk+1n} {vdd} {9*tclk} {vdd} {9*tclk+1n} 0)
-Vsel sel_in 0 pwl(0 0 {2.4*tclk} 0 {2.4*tclk+1n} {vdd} {6*tclk} {vdd} {6*tclk+1n} 0)
+* the controller runs it: auto-zero closes on the rising edge, the line opens on the falling
+* edge, the input switch closes on the next rising edge, and auto-zero opens on the rising edge
+* half a clock before the input switch.
+Vaz az_in 0 pwl(0 {vdd} {3*tclk} {vdd} {3*tclk+1n} 0 {6*tclk} 0 {6*tclk+1n} {vdd} {9*tclk} {vdd} {9*tclk+1n} 0)
+Vsamp samp_in 0 pwl(0 {vdd} {3.5*tclk} {vdd} {3.5*tclk+1n} 0 {7*tclk} 0 {7*tclk+1n} {vdd} {9.5*tclk} {vdd} {9.5*tclk+1n} 0)
+Vsel sel_in 0 pwl(0 0 {4*tclk} 0 {4*tclk+1n} {vdd} {6.5*tclk} {vdd} {6.5*tclk+1n} 0)
 XBAZ az_in vss vss vddd vddd az sky130_fd_sc_hd__buf_2
 XBSA samp_in vss vss vddd vddd samp sky130_fd_sc_hd__buf_2
 XBSE sel_in vss vss vddd vddd sel3 sky130_fd_sc_hd__buf_2
@@ -50,9 +51,9 @@ save v(x) v(xcmp.g1) v(xcmp.g2) v(out) v(nlsb) v(ntclk)
 op
 let number = v(nlsb)
 set lsb = "$&number"
-let number = 8.8*v(ntclk)
+let number = 9.8*v(ntclk)
 set when = "$&number"
-let number = 9.4*v(ntclk)
+let number = 10.4*v(ntclk)
 set tstop = "$&number"
 setplot const
 let worst = 0

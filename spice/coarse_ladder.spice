@@ -2,7 +2,8 @@
 
 * SEGMENTS
 * Four 5.73 x 7.6 um units in parallel give 126 ohm and 174 um2 of body a segment.
-* Taps are read at the strap ends, away from the current path.
+* Each segment has one unit in each of the four rows of the drawn array, common-centroid.
+* Taps are read at the middle of the unit links, where the tap straps carry no ladder current.
 xr0a t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=7.6 $ 0.85 V over 34 x 126 ohm is 0.17 mW
 xr0b t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=7.6
 xr0c t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=7.6
@@ -140,40 +141,4 @@ xr33b t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=7.6
 xr33c t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=7.6
 xr33d t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=7.6
 
-* WIRE ESTIMATES
-ct0 t0 vss 8f $ estimate, tap strap and segment bus
-ct1 t1 vss 8f
-ct2 t2 vss 8f
-ct3 t3 vss 8f
-ct4 t4 vss 8f
-ct5 t5 vss 8f
-ct6 t6 vss 8f
-ct7 t7 vss 8f
-ct8 t8 vss 8f
-ct9 t9 vss 8f
-ct10 t10 vss 8f
-ct11 t11 vss 8f
-ct12 t12 vss 8f
-ct13 t13 vss 8f
-ct14 t14 vss 8f
-ct15 t15 vss 8f
-ct16 t16 vss 8f
-ct17 t17 vss 8f
-ct18 t18 vss 8f
-ct19 t19 vss 8f
-ct20 t20 vss 8f
-ct21 t21 vss 8f
-ct22 t22 vss 8f
-ct23 t23 vss 8f
-ct24 t24 vss 8f
-ct25 t25 vss 8f
-ct26 t26 vss 8f
-ct27 t27 vss 8f
-ct28 t28 vss 8f
-ct29 t29 vss 8f
-ct30 t30 vss 8f
-ct31 t31 vss 8f
-ct32 t32 vss 8f
-ct33 t33 vss 8f
-ct34 t34 vss 8f
 .ends coarse_ladder

@@ -33,7 +33,10 @@ XC2 g5 d2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * standard-threshold pMOS, because lvt leaked enough at ff_hot to hold stage 3 mid-rail
 XM5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 d5 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMZ3 g5 az d5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Stage 2 has no partner to cancel its switch charge, so a half-size dummy takes it back;
+* without it the trip point sat 0.6 LSB late at tt.
+XMZ3 g5 az d5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD3 g5 azb g5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGE 3
 * replica of stage 2, so its trip point is the level stage 2 auto-zeroes to

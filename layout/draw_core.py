@@ -1,0 +1,488 @@
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_PIN = (71, 16)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+NPC = (95, 20)
+RPM = (86, 20)
+
+# KIT RESISTANCES
+# Sheet (ohm/sq) and cut (ohm) values of the typical and high variants of the extraction
+# section of Magic's sky130A tech file. The licon to poly is part of the res_high_po model's
+# head resistance, so it is not counted.
+KIT = {
+    "typical": {MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047,
+                MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41},
+    "high": {MET1: 0.145, MET2: 0.145, MET3: 0.056, MET4: 0.056,
+             MCON: 23.0, VIA1: 15.0, VIA2: 8.0, VIA3: 8.0},
+}
+
+# RESISTOR UNIT
+HEAD = 2.08          # poly beyond the body, 2.0 um slot and 0.08 um end surround
+SLOT = 2.0           # poly resistor licon length
+SLOT_WIDTH = 0.19
+SLOT_SPACE = 0.35
+HEAD_OVERLAP = 0.08  # li and met1 run this far over the body, as the kit's own cells do
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pin(cell, layer, name, x, y):
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(db.DBox(x - 0.25, y - 0.25, x + 0.25, y + 0.25))
+    cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    """Centred array of square cuts inside a box. Returns the count."""
+    pitch = size + space
+    columns = int((x2 - x1 + space) / pitch + 1e-6)
+    rows = int((y2 - y1 + space) / pitch + 1e-6)
+    x0 = snap(x1 + (x2 - x1 - (columns * pitch - space)) / 2)
+    y0 = snap(y1 + (y2 - y1 - (rows * pitch - space)) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = x0 + i * pitch
+            y = y0 + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def ohms(elements, variant):
+    """Resistance of wiring elements, each a layer and its squares (or 1 / cuts) in series."""
+    return sum(KIT[variant][layer] * factor for layer, factor in elements)
+
+
+def resistor_unit(cell, x, y, width, length):
+    """One res_high_po of the kit with slotted contact heads, li and mcon.
+    Returns the bottom and top head boxes (for met1) and the mcon count of a head."""
+    top = y + 2 * HEAD + length
+    rect(cell, POLY, x, y, x + width, top)
+    rect(cell, POLY_RES, x, y + HEAD, x + width, y + HEAD + length)
+
+    slots = int((width - 0.16 + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE))
+    x0 = snap(x + (width - (slots * (SLOT_WIDTH + SLOT_SPACE) - SLOT_SPACE)) / 2)
+    heads = []
+    for slot_y, low, high in ((y + HEAD - SLOT, y, y + HEAD + HEAD_OVERLAP),
+                              (y + HEAD + length, y + HEAD + length - HEAD_OVERLAP, top)):
+        mcons = 0
+        for i in range(slots):
+            slot_x = x0 + i * (SLOT_WIDTH + SLOT_SPACE)
+            rect(cell, LICON, slot_x, slot_y, slot_x + SLOT_WIDTH, slot_y + SLOT)
+            # mcon column straight over the slot, so no current runs along li
+            mcons += cuts(cell, MCON, slot_x + 0.01, slot_y, slot_x + 0.18, slot_y + SLOT, 0.17, 0.19)
+        rect(cell, LI, x, low, x + width, high)
+        heads.append((x, low, x + width, high))
+    return heads[0], heads[1], mcons
+
+
+def via_stack(cell, box, layers):
+    """Via arrays over a whole box, from met1 up through the listed via layers."""
+    x1, y1, x2, y2 = box
+    counts = {}
+    for via, metal in layers:
+        size, space = (0.15, 0.25) if via == VIA1 else (0.2, 0.2)
+        counts[via] = cuts(cell, via, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, size, space)
+        rect(cell, metal, x1, y1, x2, y2)
+    return counts
+
+
+def substrate_ring(cell, x1, y1, x2, y2, width):
+    """p+ tap ring with li, mcon and met1, inner edge on the given box."""
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = ((outer[0], outer[1], outer[2], y1), (outer[0], y2, outer[2], outer[3]),
+             (outer[0], y1, x1, y2), (x2, y1, outer[2], y2))
+    for side in sides:
+        for layer in (TAP, LI, MET1):
+            rect(cell, layer, *side)
+    margin = (width - 0.17) / 2
+    for index, (a, b, c, d) in enumerate(sides):
+        if index < 2:
+            box = (a + margin, b + margin, c - margin, d - margin)
+        else:
+            box = (a + margin, b + 0.3, c - margin, d - 0.3)
+        cuts(cell, LICON, *box, 0.17, 0.34)
+        cuts(cell, MCON, *box, 0.17, 0.34)
+    return outer
+
+
+def resistor_implants(cell, x1, y1, x2, y2):
+    """RPM, NPC and PSDM over a block of res_high_po units, given the poly extent."""
+    rect(cell, RPM, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    rect(cell, NPC, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    rect(cell, PSDM, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+
+
+def resistor_row(cell, x, y, count, width, length, gap):
+    """A row of equal units with a dummy at each end, both dummy heads on one met1 plate.
+    Returns the head boxes of the units, left to right, and the dummy plates."""
+    units, dummies = [], []
+    for index in range(-1, count + 1):
+        left = x + (index + 1) * (width + gap)
+        bottom, top, _ = resistor_unit(cell, left, y, width, length)
+        if 0 <= index < count:
+            units.append({"bottom": bottom, "top": top})
+        else:
+            plate = (left, bottom[1], left + width, top[3])
+            rect(cell, MET1, *plate)
+            dummies.append(plate)
+    return units, dummies
+
+
+def tap_row(cell, x1, y1, x2, y2):
+    """p+ substrate tie with li, mcon and met1 over its whole length. Returns the met1 box."""
+    rect(cell, TAP, x1, y1, x2, y2)
+    rect(cell, PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    for layer in (LI, MET1):
+        rect(cell, layer, x1, y1, x2, y2)
+    margin = (y2 - y1 - 0.17) / 2
+    cuts(cell, LICON, x1 + 0.12, y1 + margin, x2 - 0.12, y2 - margin, 0.17, 0.17)
+    cuts(cell, MCON, x1 + 0.12, y1 + margin, x2 - 0.12, y2 - margin, 0.17, 0.19)
+    return (x1, y1, x2, y2)
+
+
+def nfet(cell, x, y, width, length, fingers):
+    """nfet_01v8_lvt of vertical gates joined by a poly bar on top, with its own p+ tie below.
+    Sources (the outer and every other contact column) meet on a met1 bar below the diff,
+    drains on a met2 bar across the middle. Returns the met boxes of source, drain, gate and
+    body."""
+    column = 0.5         # contact column between gates, licon 0.165 from each gate
+    pitch = length + column
+    right = x + fingers * pitch + column
+    top = y + width
+    rect(cell, DIFF, x, y, right, top)
+    rect(cell, NSDM, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    rect(cell, LVTN, x - 0.18, y - 0.18, right + 0.18, top + 0.18)
+
+    # GATES
+    bar = (x, top + 0.2, right, top + 0.57)
+    for finger in range(fingers):
+        gate = x + column + finger * pitch
+        rect(cell, POLY, gate, y - 0.13, gate + length, bar[3])
+    rect(cell, POLY, *bar)
+    rect(cell, NPC, bar[0] - 0.1, bar[1] - 0.01, bar[2] + 0.1, bar[3] + 0.1)
+    cuts(cell, LICON, bar[0] + 0.08, bar[1] + 0.1, bar[2] - 0.08, bar[3] - 0.1, 0.17, 0.17)
+    gate_li = (bar[0], bar[1] + 0.02, bar[2], bar[3] - 0.02)
+    rect(cell, LI, *gate_li)
+    cuts(cell, MCON, gate_li[0] + 0.06, gate_li[1], gate_li[2] - 0.06, gate_li[3], 0.17, 0.19)
+    gate_metal = (bar[0], bar[1], bar[2], bar[3] + 0.1)
+    rect(cell, MET1, *gate_metal)
+
+    # CONTACT COLUMNS
+    source_bar = (x, y - 0.7, right, y - 0.35)
+    drain_bar = (x, y + width / 2 - 0.25, right, y + width / 2 + 0.25)
+    rect(cell, MET1, *source_bar)
+    rect(cell, MET2, *drain_bar)
+    for index in range(fingers + 1):
+        left = x + index * pitch
+        centre = left + column / 2
+        cuts(cell, LICON, centre - 0.085, y + 0.1, centre + 0.085, top - 0.1, 0.17, 0.17)
+        rect(cell, LI, centre - 0.165, y, centre + 0.165, top)
+        cuts(cell, MCON, centre - 0.085, y + 0.06, centre + 0.085, top - 0.06, 0.17, 0.19)
+        if index % 2 == 0:
+            rect(cell, MET1, centre - 0.145, source_bar[1], centre + 0.145, top)
+        else:
+            rect(cell, MET1, centre - 0.145, y, centre + 0.145, top)
+            cuts(cell, VIA1, centre - 0.075, drain_bar[1] + 0.06, centre + 0.075, drain_bar[3] - 0.06,
+                 0.15, 0.17)
+
+    # BODY TIE
+    body = tap_row(cell, x, source_bar[1] - 0.75, right, source_bar[1] - 0.3)
+    return {"source": source_bar, "drain": drain_bar, "gate": gate_metal, "body": body}
+
+
+# COARSE LADDER
+UNIT_WIDTH = 5.73
+UNIT_LENGTH = 7.6
+GAP = 2.0            # between columns, holds two tap lanes
+ROW_GAP = 1.0
+PITCH_X = UNIT_WIDTH + GAP
+PITCH_Y = 2 * HEAD + UNIT_LENGTH + ROW_GAP
+SEGMENTS = 34
+COLUMNS = 34
+ROWS = 4
+LANE = {"lower": (0.3, 0.8), "upper": (1.2, 1.7)}
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.5
+SEGMENT_OHM = 126.0  # tt, four units in parallel
+LSB_OHM = SEGMENT_OHM / 32
+
+
+def column_x(column):
+    return (column + 1) * PITCH_X
+
+
+def row_y(row):
+    return (ROWS - row) * PITCH_Y
+
+
+def ladder_units():
+    """(row, column, segment, current flows up) for each ladder unit.
+
+    Four strings of 34 units in series, each folded at an array edge. Rows 1 and 2 hold
+    segments 0 to 16 and rows 0 and 3 segments 17 to 33, each segment once a row, at
+    columns c and 33 - c, so every segment has its centroid at the array centre."""
+    units = []
+    for lower, upper, flip in ((1, 0, False), (2, 3, True)):
+        for half in (1, -1):
+            for k in range(17):
+                column = 17 + k if half > 0 else 16 - k
+                units.append((lower, column, k, (k % 2 == 0) != flip))
+            for j in range(17):
+                column = 33 - j if half > 0 else j
+                units.append((upper, column, 17 + j, (j % 2 == 0) != flip))
+    return units
+
+
+def draw_coarse_ladder(layout):
+    cell = layout.create_cell("coarse_ladder")
+    heads = {}
+    mcons = 0
+
+    # RESISTOR ARRAY
+    # A ring of dummies surrounds the 4 x 34 ladder units.
+    for row in range(-1, ROWS + 1):
+        for column in range(-1, COLUMNS + 1):
+            bottom, top, mcons = resistor_unit(cell, column_x(column), row_y(row),
+                                               UNIT_WIDTH, UNIT_LENGTH)
+            heads[row, column] = {"bottom": bottom, "top": top}
+    left, low = column_x(-1), row_y(ROWS)
+    right, high = column_x(COLUMNS) + UNIT_WIDTH, row_y(-1) + 2 * HEAD + UNIT_LENGTH
+    resistor_implants(cell, left, low, right, high)
+
+    # SUBSTRATE RING
+    ring = substrate_ring(cell, left - 1.5, low - 1.5, right + 1.5, high + 1.5, 0.6)
+    rect(cell, PSDM, ring[0] - 0.13, ring[1] - 0.13, ring[2] + 0.13, ring[3] + 0.13)
+    pin(cell, MET1_PIN, "vss", ring[0] + 0.3, ring[1] + 0.3)
+
+    # DUMMIES
+    # Both heads of a dummy are shorted and tied to vss, so LVS drops it.
+    for row in (-1, ROWS):
+        y1, y2 = heads[row, -1]["bottom"][1], heads[row, -1]["top"][3]
+        y1, y2 = (ring[1], y2) if row == ROWS else (y1, ring[3])
+        rect(cell, MET1, ring[0], y1, ring[2], y2)
+    for row in range(ROWS):
+        for column, x1, x2 in ((-1, ring[0], column_x(-1) + UNIT_WIDTH),
+                               (COLUMNS, column_x(COLUMNS), ring[2])):
+            rect(cell, MET1, x1, heads[row, column]["bottom"][1], x2, heads[row, column]["top"][3])
+
+    # UNIT ENDS
+    ends = defaultdict(list)
+    for row, column, segment, up in ladder_units():
+        start, end = ("bottom", "top") if up else ("top", "bottom")
+        ends[segment].append((row, column, start))
+        ends[segment + 1].append((row, column, end))
+
+    # Each unit end gets its wiring elements (ohm) and, at t0 and t34, the feed it shares.
+    wiring = defaultdict(list)
+    shared = {}
+    common = {}
+    head = (MCON, 1 / mcons)
+    half_link = (MET1, (UNIT_WIDTH + GAP) / 2 / (HEAD + HEAD_OVERLAP))
+    half_turn = (MET1, (HEAD + HEAD_OVERLAP + ROW_GAP) / 2 / UNIT_WIDTH)
+
+    # LINKS
+    # Two neighbouring heads of one row, joined in met1 across the gap. A tap is read at the
+    # middle of its links, where no ladder current flows to the tap straps.
+    landings = defaultdict(list)
+    links = {}
+    for node, members in ends.items():
+        # the two halves of the array meet only at t0 and t34
+        by_side = defaultdict(list)
+        for row, column, side in members:
+            half = None if node in (0, SEGMENTS) else column >= 17
+            by_side[row, side, half].append(column)
+        for (row, side, half), columns in by_side.items():
+            columns = sorted(columns)
+            for first, last in zip(columns, columns[1:]):
+                if last - first != 1:
+                    continue
+                box = heads[row, first][side]
+                box = (box[0], box[1], heads[row, last][side][2], box[3])
+                rect(cell, MET1, *box)
+                links[node, row] = box
+                for column in (first, last):
+                    wiring[row, column, node] += [head, half_link]
+                if 0 < node < SEGMENTS:
+                    lane = "lower" if row in (1, 2) else "upper"
+                    landings[node, last, lane].append(box)
+
+    # FOLDS
+    # t17 lies on the folds, read through a met1 stub into the outer gap.
+    for column, gap, lane in ((COLUMNS - 1, COLUMNS, "lower"), (0, 0, "upper")):
+        for lower, upper in ((1, 0), (2, 3)):
+            below, above = (lower, upper) if upper < lower else (upper, lower)
+            y1 = heads[below, column]["top"][1]
+            y2 = heads[above, column]["bottom"][3]
+            rect(cell, MET1, column_x(column), y1, column_x(column) + UNIT_WIDTH, y2)
+            gap_low = heads[below, column]["top"][3]
+            gap_high = heads[above, column]["bottom"][1]
+            gap_x = column_x(gap) - GAP
+            stub = ((gap_x, gap_low, gap_x + 0.9, gap_high) if gap == COLUMNS
+                    else (gap_x + 1.1, gap_low, gap_x + GAP, gap_high))
+            rect(cell, MET1, *stub)
+            landings[17, gap, lane].append(stub)
+            for row in (lower, upper):
+                wiring[row, column, 17] += [head, half_turn]
+
+    # t0 BRIDGE
+    # The t0 links of rows 1 and 2 face each other, so one met1 plate joins them. t0 is taken
+    # at its centre, where a via stack rises to met4 through a hole in the t34 plate.
+    top_link, bottom_link = links[0, 1], links[0, 2]
+    bridge = (top_link[0], bottom_link[1], top_link[2], top_link[3])
+    rect(cell, MET1, *bridge)
+    middle_x, middle_y = snap((bridge[0] + bridge[2]) / 2), snap((bridge[1] + bridge[3]) / 2)
+    stack = (middle_x - 4.0, middle_y - 1.8, middle_x + 4.0, middle_y + 1.8)
+    counts = via_stack(cell, stack, ((VIA1, MET2), (VIA2, MET3), (VIA3, MET4)))
+    pin(cell, MET4_PIN, "t0", middle_x, middle_y)
+    pair_width = 2 * UNIT_WIDTH + GAP
+    for row in (1, 2):
+        shared[0, row] = [(MET1, (HEAD + HEAD_OVERLAP + ROW_GAP) / 2 / pair_width)]
+    common[0] = [(via, 1 / count) for via, count in counts.items()]
+
+    # t34 FEED
+    # The t34 links sit on the outer rows, so a wide met3 plate over the centre columns joins
+    # them through full via arrays, and t34 is taken at its middle beside the t0 hole.
+    feed_counts = []
+    for row in (0, 3):
+        feed_counts.append(via_stack(cell, links[SEGMENTS, row], ((VIA1, MET2), (VIA2, MET3))))
+    feed = (links[SEGMENTS, 3][0], links[SEGMENTS, 3][1], links[SEGMENTS, 0][2], links[SEGMENTS, 0][3])
+    hole = (stack[0] - 0.5, stack[1] - 0.5, stack[2] + 0.5, stack[3] + 0.5)
+    rect(cell, MET3, feed[0], feed[1], feed[2], hole[1])
+    rect(cell, MET3, feed[0], hole[3], feed[2], feed[3])
+    rect(cell, MET3, feed[0], hole[1], hole[0], hole[3])
+    rect(cell, MET3, hole[2], hole[1], feed[2], hole[3])
+    pin(cell, MET3_PIN, "t34", (feed[0] + hole[0]) / 2, middle_y)
+    # from t34 along the strip beside the hole, then the full plate to each end
+    strip = (MET3, (hole[3] - hole[1]) / 2 / (hole[0] - feed[0]))
+    for row, counts in zip((0, 3), feed_counts):
+        plate = (MET3, ((feed[3] - feed[1]) - (hole[3] - hole[1])) / 2 / pair_width)
+        shared[SEGMENTS, row] = [strip, plate] + [(via, 1 / count) for via, count in counts.items()]
+
+    # TAP LANES AND TRACKS
+    # Each tap runs down its lanes in met2 to a met3 track of its own below the ring.
+    track_top = ring[1] - 1.2
+    lanes_by_node = defaultdict(list)
+    for (node, gap, lane), boxes in landings.items():
+        lanes_by_node[node].append((gap, lane, boxes))
+
+    # shortest tracks nearest the array, so the tracks nest
+    def span(node):
+        gaps = [gap for gap, lane, boxes in lanes_by_node[node]]
+        return max(gaps) - min(gaps), node
+
+    for rank, node in enumerate(sorted(lanes_by_node, key=span)):
+        track_y = track_top - rank * TRACK_PITCH
+        centres = []
+        for gap, lane, boxes in lanes_by_node[node]:
+            x1 = column_x(gap) - GAP + LANE[lane][0]
+            x2 = column_x(gap) - GAP + LANE[lane][1]
+            centre = snap((x1 + x2) / 2)
+            centres.append(centre)
+            top = max(box[3] for box in boxes)
+            rect(cell, MET2, x1, track_y - TRACK_WIDTH / 2, x2, top)
+            for box in boxes:
+                middle = (box[1] + box[3]) / 2
+                for y in (middle - 0.16, middle + 0.16):
+                    rect(cell, VIA1, centre - 0.075, snap(y - 0.075), centre + 0.075, snap(y + 0.075))
+            rect(cell, VIA2, centre - 0.1, track_y - 0.1, centre + 0.1, track_y + 0.1)
+        rect(cell, MET3, min(centres) - 0.35, track_y - TRACK_WIDTH / 2,
+             max(centres) + 0.35, track_y + TRACK_WIDTH / 2)
+        pin(cell, MET3_PIN, f"t{node}", column_x(17) - GAP / 2, track_y)
+
+    return cell, {variant: unit_wiring(wiring, shared, common, variant) for variant in KIT}
+
+
+def unit_ohms():
+    """tt res_high_po unit from the kit model's sheet and head values."""
+    body = 317.3885 * (UNIT_LENGTH + 0.247) / (UNIT_WIDTH - 0.001)
+    head = 345.8312 / (UNIT_WIDTH - 0.001 + 0.1558)
+    return body + head
+
+
+def unit_wiring(wiring, shared, common, variant):
+    """Wiring resistance of each segment between its tap points.
+
+    Units whose end shares a feed (t0, t34) are grouped behind that feed, and a segment's
+    common element (the t0 via stack) carries its whole current."""
+    body = unit_ohms()
+    groups = defaultdict(list)
+    for row, column, segment, up in ladder_units():
+        for node in (segment, segment + 1):
+            if not wiring.get((row, column, node)):
+                raise ValueError(f"unit at row {row}, column {column} has no wiring to t{node}")
+        path = ohms(wiring[row, column, segment] + wiring[row, column, segment + 1], variant)
+        key = next(((node, row) for node in (segment, segment + 1) if (node, row) in shared), None)
+        groups[segment, key].append(body + path)
+    segments = defaultdict(float)
+    for (segment, key), paths in groups.items():
+        parallel = 1 / sum(1 / path for path in paths)
+        segments[segment] += 1 / (parallel + (ohms(shared[key], variant) if key else 0.0))
+    return {segment: 1 / conductance - body / 4 + ohms(common.get(segment, []), variant)
+            for segment, conductance in segments.items()}
+
+
+def report(wirings):
+    """Prints the wiring table of every variant and returns the worst spread in LSB."""
+    variants = list(wirings)
+    print("segment" + "".join(f"  {variant + '_ohm':>12}  {'from_median_lsb':>15}" for variant in variants))
+    columns = []
+    for variant in variants:
+        values = [wirings[variant][segment] for segment in range(SEGMENTS)]
+        middle = sorted(values)[SEGMENTS // 2]
+        columns.append([(value, (value - middle) / LSB_OHM) for value in values])
+    for segment in range(SEGMENTS):
+        print(f"{segment:7d}" + "".join(f"  {value:12.4f}  {lsb:+15.4f}" for value, lsb in
+                                        (column[segment] for column in columns)))
+    spreads = []
+    for variant, column in zip(variants, columns):
+        spread = max(value for value, lsb in column) - min(value for value, lsb in column)
+        spreads.append(spread / LSB_OHM)
+        print(f"{variant} wiring spread = {spread:.4f} ohm = {spread / LSB_OHM:.4f} LSB (limit 0.1 LSB)")
+    return max(spreads)
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    out.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, wirings = draw_coarse_ladder(layout)
+    layout.write(str(out / "coarse_ladder.gds"))
+    if report(wirings) > 0.1:
+        sys.exit("coarse_ladder: segment wiring unbalanced")
+
+
+if __name__ == "__main__":
+    main()

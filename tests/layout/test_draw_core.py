@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
+import draw_core  # noqa: E402
+
+
+def even_wiring(squares):
+    """Every unit end gets half of the met1 squares, 0.125 ohm each at the typical variant."""
+    wiring = {}
+    for row, column, segment, up in draw_core.ladder_units():
+        for node in (segment, segment + 1):
+            wiring[row, column, node] = [(draw_core.MET1, squares / 2)]
+    return wiring
+
+
+def test_elements_known_answer():
+    strap = (draw_core.MET1, 10.0)
+    cuts = (draw_core.VIA1, 1 / 45)
+    assert draw_core.ohms([strap, cuts], "typical") == pytest.approx(1.25 + 0.1)
+    assert draw_core.ohms([strap, cuts], "high") == pytest.approx(1.45 + 15 / 45)
+    assert draw_core.ohms([], "typical") == 0
+
+
+def test_four_equal_units_share_their_wiring():
+    segments = draw_core.unit_wiring(even_wiring(6.4), {}, {}, "typical")
+    assert sorted(segments) == list(range(draw_core.SEGMENTS))
+    for ohms in segments.values():
+        assert ohms == pytest.approx(0.2, abs=1e-6)
+
+
+def test_shared_feed_counts_half():
+    feed = [(draw_core.MET1, 2.4)]
+    shared = {(draw_core.SEGMENTS, 0): feed, (draw_core.SEGMENTS, 3): feed}
+    common = {0: [(draw_core.MET3, 1.0)]}
+    segments = draw_core.unit_wiring(even_wiring(6.4), shared, common, "typical")
+    assert segments[33] == pytest.approx(0.2 + 0.15, abs=1e-6)
+    assert segments[32] == pytest.approx(0.2, abs=1e-6)
+    assert segments[0] == pytest.approx(0.2 + 0.047, abs=1e-6)
+
+
+def test_missing_unit_end_fails():
+    wiring = even_wiring(6.4)
+    del wiring[1, 16, 0]
+    with pytest.raises(ValueError, match="t0"):
+        draw_core.unit_wiring(wiring, {}, {}, "typical")
+
+
+@pytest.mark.parametrize("low, high", [(0.1, 0.3), (0.3, 0.1)])
+def test_spread_in_both_orders(low, high, capsys):
+    typical = {segment: 0.2 for segment in range(draw_core.SEGMENTS)}
+    resistive = dict(typical)
+    typical[3], typical[30] = low, high
+    resistive[7] = 0.25
+    spread = draw_core.report({"typical": typical, "high": resistive})
+    assert spread == pytest.approx(0.2 / draw_core.LSB_OHM)
+    out = capsys.readouterr().out
+    assert "typical wiring spread = 0.2000 ohm" in out
+    assert "high wiring spread = 0.0500 ohm" in out
+
+
+def test_missing_segment_fails():
+    with pytest.raises(KeyError):
+        draw_core.report({"typical": {segment: 0.2 for segment in range(draw_core.SEGMENTS - 1)}})
+
+
+def test_drawn_ladder():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, wirings = draw_core.draw_coarse_ladder(layout)
+    bodies = cell.shapes(layout.layer(*draw_core.POLY_RES)).size()
+    assert bodies == (draw_core.ROWS + 2) * (draw_core.COLUMNS + 2)
+    labels = set()
+    for layer in (draw_core.MET1_PIN, draw_core.MET3_PIN, draw_core.MET4_PIN):
+        for shape in cell.shapes(layout.layer(*layer)).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    assert labels == {f"t{node}" for node in range(35)} | {"vss"}
+    assert sorted(wirings) == ["high", "typical"]
+    for wiring in wirings.values():
+        values = list(wiring.values())
+        assert (max(values) - min(values)) / draw_core.LSB_OHM < 0.1
+        assert min(values) > 0.1
