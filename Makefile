@@ -21,7 +21,7 @@ endef
 
 CONFIG  := signoff/mrss_adc.toml
 CORNER  ?= tt
-BENCHES := buffer_step buffer_loop power ramp_offset fine_taps cal_levels sampling line_noise startup
+BENCHES := buffer_step buffer_loop power ramp_offset coarse_mismatch comparator_offset fine_taps cal_levels sampling line_noise startup
 
 all: tools rtl cosim layout
 
@@ -98,13 +98,14 @@ logic-figures: $(BUILD)/rtl/tb_reset.vvp
 $(BENCHES): tools cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/signoff/$@-$(CORNER)
 
-# The whole-channel conversion. signoff sim exits non-zero while any row of the bench is open,
-# so the codes decoded from the run decide the outcome: no codes, no success.
+# The whole-channel conversion of eleven pixel inputs and the test column. signoff sim exits
+# non-zero while any row of the bench is open, so the codes decoded from the run decide the
+# outcome: no codes, no success.
 CHANNEL_RUN := $(BUILD)/signoff/channel-$(CORNER)/spec/channel/$(CORNER)
 channel: tools cosim
 	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/signoff/channel-$(CORNER) || true
 	@echo "Codes at $(CORNER):"
-	@grep -E '^(code|ideal|over)[01] = |^code_error_lsb = ' $(CHANNEL_RUN)/post.log
+	@grep -E '^(code|ideal|over)[0-9]+ = |^code_error_lsb = ' $(CHANNEL_RUN)/post.log
 
 # LAYOUT
 # The drawn core cells go to build/layout; GDS stays out of git.

@@ -82,13 +82,29 @@ end
 * Calibration finds each crossing on inner ladder units only while every line stays within
 * 15 LSB of its level.
 let ramp_error_lsb = 0
-foreach i 0 1 2 3
-  if abs(ramp{$i}_n48_error_lsb) > ramp_error_lsb
-    let ramp_error_lsb = abs(ramp{$i}_n48_error_lsb)
-  end
-  if abs(ramp{$i}_n304_error_lsb) > ramp_error_lsb
-    let ramp_error_lsb = abs(ramp{$i}_n304_error_lsb)
-  end
+if abs(ramp0_n48_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp0_n48_error_lsb)
+end
+if abs(ramp0_n304_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp0_n304_error_lsb)
+end
+if abs(ramp1_n48_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp1_n48_error_lsb)
+end
+if abs(ramp1_n304_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp1_n304_error_lsb)
+end
+if abs(ramp2_n48_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp2_n48_error_lsb)
+end
+if abs(ramp2_n304_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp2_n304_error_lsb)
+end
+if abs(ramp3_n48_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp3_n48_error_lsb)
+end
+if abs(ramp3_n304_error_lsb) > ramp_error_lsb
+  let ramp_error_lsb = abs(ramp3_n304_error_lsb)
 end
 
 print offset_spread_lsb offset0_lsb offset1_lsb offset2_lsb ramp_error_lsb
