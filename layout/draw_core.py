@@ -223,20 +223,28 @@ def nfet(cell, x, y, width, length, fingers):
 
 
 # COARSE LADDER
+# Eight units a segment, because four left 3 sigma of mid-ladder mismatch above 0.5 LSB.
 UNIT_WIDTH = 5.73
-UNIT_LENGTH = 7.6
+UNIT_LENGTH = 16.8
 GAP = 2.0            # between columns, holds two tap lanes
 ROW_GAP = 1.0
 PITCH_X = UNIT_WIDTH + GAP
 PITCH_Y = 2 * HEAD + UNIT_LENGTH + ROW_GAP
 SEGMENTS = 34
 COLUMNS = 34
-ROWS = 4
+BLOCKS = 2           # stacked copies of the four-row pattern
+ROWS = 4 * BLOCKS
 LANE = {"lower": (0.3, 0.8), "upper": (1.2, 1.7)}
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.5
-SEGMENT_OHM = 126.0  # tt, four units in parallel
+SEGMENT_OHM = 125.3  # tt, eight units in parallel
 LSB_OHM = SEGMENT_OHM / 32
+
+
+def string_rows():
+    """(lower row, upper row, flip) of each folded pair of rows, block by block."""
+    return [(4 * block + lower, 4 * block + upper, flip) for block in range(BLOCKS)
+            for lower, upper, flip in ((1, 0, False), (2, 3, True))]
 
 
 def column_x(column):
@@ -250,11 +258,12 @@ def row_y(row):
 def ladder_units():
     """(row, column, segment, current flows up) for each ladder unit.
 
-    Four strings of 34 units in series, each folded at an array edge. Rows 1 and 2 hold
-    segments 0 to 16 and rows 0 and 3 segments 17 to 33, each segment once a row, at
-    columns c and 33 - c, so every segment has its centroid at the array centre."""
+    Eight strings of 34 units in series, each folded at an array edge. In each block of four
+    rows, rows 1 and 2 hold segments 0 to 16 and rows 0 and 3 segments 17 to 33, each
+    segment once a row, at columns c and 33 - c, so every segment has its centroid at the
+    array centre."""
     units = []
-    for lower, upper, flip in ((1, 0, False), (2, 3, True)):
+    for lower, upper, flip in string_rows():
         for half in (1, -1):
             for k in range(17):
                 column = 17 + k if half > 0 else 16 - k
@@ -335,13 +344,13 @@ def draw_coarse_ladder(layout):
                 for column in (first, last):
                     wiring[row, column, node] += [head, half_link]
                 if 0 < node < SEGMENTS:
-                    lane = "lower" if row in (1, 2) else "upper"
+                    lane = "lower" if row % 4 in (1, 2) else "upper"
                     landings[node, last, lane].append(box)
 
     # FOLDS
     # t17 lies on the folds, read through a met1 stub into the outer gap.
     for column, gap, lane in ((COLUMNS - 1, COLUMNS, "lower"), (0, 0, "upper")):
-        for lower, upper in ((1, 0), (2, 3)):
+        for lower, upper, flip in string_rows():
             below, above = (lower, upper) if upper < lower else (upper, lower)
             y1 = heads[below, column]["top"][1]
             y2 = heads[above, column]["bottom"][3]
@@ -356,39 +365,59 @@ def draw_coarse_ladder(layout):
             for row in (lower, upper):
                 wiring[row, column, 17] += [head, half_turn]
 
-    # t0 BRIDGE
-    # The t0 links of rows 1 and 2 face each other, so one met1 plate joins them. t0 is taken
-    # at its centre, where a via stack rises to met4 through a hole in the t34 plate.
-    top_link, bottom_link = links[0, 1], links[0, 2]
-    bridge = (top_link[0], bottom_link[1], top_link[2], top_link[3])
-    rect(cell, MET1, *bridge)
-    middle_x, middle_y = snap((bridge[0] + bridge[2]) / 2), snap((bridge[1] + bridge[3]) / 2)
-    stack = (middle_x - 4.0, middle_y - 1.8, middle_x + 4.0, middle_y + 1.8)
-    counts = via_stack(cell, stack, ((VIA1, MET2), (VIA2, MET3), (VIA3, MET4)))
-    pin(cell, MET4_PIN, "t0", middle_x, middle_y)
+    # t0 BRIDGES
+    # In each block the t0 links of rows 1 and 2 face each other, so one met1 plate joins them,
+    # and a via stack rises from its centre to met4 through a hole in the t34 plate. A wide
+    # met4 strap joins the two stacks, and t0 is taken at its middle.
     pair_width = 2 * UNIT_WIDTH + GAP
-    for row in (1, 2):
-        shared[0, row] = [(MET1, (HEAD + HEAD_OVERLAP + ROW_GAP) / 2 / pair_width)]
-    common[0] = [(via, 1 / count) for via, count in counts.items()]
+    stacks = []
+    for block in range(BLOCKS):
+        top_link, bottom_link = links[0, 4 * block + 1], links[0, 4 * block + 2]
+        bridge = (top_link[0], bottom_link[1], top_link[2], top_link[3])
+        rect(cell, MET1, *bridge)
+        middle_x, middle_y = snap((bridge[0] + bridge[2]) / 2), snap((bridge[1] + bridge[3]) / 2)
+        stack = (middle_x - 4.0, middle_y - 1.8, middle_x + 4.0, middle_y + 1.8)
+        counts = via_stack(cell, stack, ((VIA1, MET2), (VIA2, MET3), (VIA3, MET4)))
+        stacks.append(stack)
+        for row in (4 * block + 1, 4 * block + 2):
+            shared[0, row] = [(MET1, (HEAD + HEAD_OVERLAP + ROW_GAP) / 2 / pair_width)]
+    strap = (stacks[0][0], stacks[-1][1], stacks[0][2], stacks[0][3])
+    rect(cell, MET4, *strap)
+    centre_y = snap((strap[1] + strap[3]) / 2)
+    pin(cell, MET4_PIN, "t0", middle_x, centre_y)
+    # each stack and half the strap carry half the t0 current
+    strap_half = (MET4, (stacks[0][1] - centre_y) / (strap[2] - strap[0]))
+    common[0] = [(via, 1 / (BLOCKS * count)) for via, count in counts.items()]
+    common[0].append((strap_half[0], strap_half[1] / BLOCKS))
 
     # t34 FEED
-    # The t34 links sit on the outer rows, so a wide met3 plate over the centre columns joins
-    # them through full via arrays, and t34 is taken at its middle beside the t0 hole.
-    feed_counts = []
-    for row in (0, 3):
-        feed_counts.append(via_stack(cell, links[SEGMENTS, row], ((VIA1, MET2), (VIA2, MET3))))
-    feed = (links[SEGMENTS, 3][0], links[SEGMENTS, 3][1], links[SEGMENTS, 0][2], links[SEGMENTS, 0][3])
-    hole = (stack[0] - 0.5, stack[1] - 0.5, stack[2] + 0.5, stack[3] + 0.5)
-    rect(cell, MET3, feed[0], feed[1], feed[2], hole[1])
-    rect(cell, MET3, feed[0], hole[3], feed[2], feed[3])
-    rect(cell, MET3, feed[0], hole[1], hole[0], hole[3])
-    rect(cell, MET3, hole[2], hole[1], feed[2], hole[3])
-    pin(cell, MET3_PIN, "t34", (feed[0] + hole[0]) / 2, middle_y)
-    # from t34 along the strip beside the hole, then the full plate to each end
-    strip = (MET3, (hole[3] - hole[1]) / 2 / (hole[0] - feed[0]))
-    for row, counts in zip((0, 3), feed_counts):
-        plate = (MET3, ((feed[3] - feed[1]) - (hole[3] - hole[1])) / 2 / pair_width)
-        shared[SEGMENTS, row] = [strip, plate] + [(via, 1 / count) for via, count in counts.items()]
+    # The t34 links sit on the outer rows of each block, so a wide met3 plate over the centre
+    # columns joins them through full via arrays. It runs through both blocks, passes round
+    # each t0 stack, and t34 is taken at its middle, between the blocks.
+    feeds = {}
+    for row in range(ROWS):
+        if row % 4 in (0, 3):
+            feeds[row] = via_stack(cell, links[SEGMENTS, row], ((VIA1, MET2), (VIA2, MET3)))
+    feed = (links[SEGMENTS, ROWS - 1][0], links[SEGMENTS, ROWS - 1][1],
+            links[SEGMENTS, 0][2], links[SEGMENTS, 0][3])
+    holes = [(stack[0] - 0.5, stack[1] - 0.5, stack[2] + 0.5, stack[3] + 0.5) for stack in stacks]
+    edges = [feed[1]] + [y for hole in sorted(holes, key=lambda box: box[1]) for y in (hole[1], hole[3])] + [feed[3]]
+    for low_y, high_y in zip(edges[0::2], edges[1::2]):
+        rect(cell, MET3, feed[0], low_y, feed[2], high_y)
+    for hole in holes:
+        rect(cell, MET3, feed[0], hole[1], hole[0], hole[3])
+        rect(cell, MET3, hole[2], hole[1], feed[2], hole[3])
+    pin(cell, MET3_PIN, "t34", (feed[0] + holes[0][0]) / 2, centre_y)
+    # from t34 along the plate to each row's link, beside a hole where one lies between
+    beside = holes[0][0] - feed[0]
+    for row, counts in feeds.items():
+        link = links[SEGMENTS, row]
+        link_y = (link[1] + link[3]) / 2
+        span = abs(link_y - centre_y)
+        crossed = sum(hole[3] - hole[1] for hole in holes
+                      if min(link_y, centre_y) < (hole[1] + hole[3]) / 2 < max(link_y, centre_y))
+        plate = [(MET3, (span - crossed) / pair_width), (MET3, crossed / (2 * beside))]
+        shared[SEGMENTS, row] = plate + [(via, 1 / count) for via, count in counts.items()]
 
     # TAP LANES AND TRACKS
     # Each tap runs down its lanes in met2 to a met3 track of its own below the ring.
@@ -449,7 +478,7 @@ def unit_wiring(wiring, shared, common, variant):
     for (segment, key), paths in groups.items():
         parallel = 1 / sum(1 / path for path in paths)
         segments[segment] += 1 / (parallel + (ohms(shared[key], variant) if key else 0.0))
-    return {segment: 1 / conductance - body / 4 + ohms(common.get(segment, []), variant)
+    return {segment: 1 / conductance - body / ROWS + ohms(common.get(segment, []), variant)
             for segment, conductance in segments.items()}
 
 

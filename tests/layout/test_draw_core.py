@@ -25,21 +25,23 @@ def test_elements_known_answer():
     assert draw_core.ohms([], "typical") == 0
 
 
-def test_four_equal_units_share_their_wiring():
+def test_eight_equal_units_share_their_wiring():
+    # 0.8 ohm of met1 a unit, eight units in parallel
     segments = draw_core.unit_wiring(even_wiring(6.4), {}, {}, "typical")
     assert sorted(segments) == list(range(draw_core.SEGMENTS))
     for ohms in segments.values():
-        assert ohms == pytest.approx(0.2, abs=1e-6)
+        assert ohms == pytest.approx(0.1, abs=1e-6)
 
 
-def test_shared_feed_counts_half():
+def test_shared_feed_counts_a_quarter():
+    # a 0.3 ohm feed on each of the four t34 rows, each behind two units of segment 33
     feed = [(draw_core.MET1, 2.4)]
-    shared = {(draw_core.SEGMENTS, 0): feed, (draw_core.SEGMENTS, 3): feed}
+    shared = {(draw_core.SEGMENTS, row): feed for row in (0, 3, 4, 7)}
     common = {0: [(draw_core.MET3, 1.0)]}
     segments = draw_core.unit_wiring(even_wiring(6.4), shared, common, "typical")
-    assert segments[33] == pytest.approx(0.2 + 0.15, abs=1e-6)
-    assert segments[32] == pytest.approx(0.2, abs=1e-6)
-    assert segments[0] == pytest.approx(0.2 + 0.047, abs=1e-6)
+    assert segments[33] == pytest.approx(0.1 + 0.3 / 4, abs=1e-6)
+    assert segments[32] == pytest.approx(0.1, abs=1e-6)
+    assert segments[0] == pytest.approx(0.1 + 0.047, abs=1e-6)
 
 
 def test_missing_unit_end_fails():
@@ -83,4 +85,4 @@ def test_drawn_ladder():
     for wiring in wirings.values():
         values = list(wiring.values())
         assert (max(values) - min(values)) / draw_core.LSB_OHM < 0.1
-        assert min(values) > 0.1
+        assert min(values) > 0.05
