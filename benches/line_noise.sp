@@ -8,7 +8,11 @@ Ramp line noise at a mid-segment tap and at tap 1
 .include ../spice/ramp_buffer_n.spice
 .include ../spice/bias.spice
 .include ../spice/ramp_line.spice
+.include ../spice/cal_ref.spice
+.include ../spice/ramp_select.spice
+.include ../spice/comparator.spice
 .include ../spice/ramp_generator.spice
+.include ../spice/column.spice
 .param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
 
 * SUPPLIES
@@ -49,6 +53,8 @@ xgenerator vrefl vrefh seg0 low low low low low low low low seg9
 + low tap1 low low low low low low low low low low low low low low tap16 low low low low low low low low low low low low low low low
 + high low low low low low low high low low low
 + iref line0 line1 line2 line3 cal vbn vdda vddd vss ramp_generator
+* test column with its switches open, as in the count of a normal row on another line
+xtest cal line0 line1 line2 line3 low low low low low low test_out vbn vdda vddd vss column
 
 .control
 * Keep the default solver. KLU gives wrong .noise results.
@@ -60,7 +66,7 @@ let noise_lsb = 0
 
 * LINE NOISE
 * The band runs from 10 Hz, about the frame rate, below which drift is not seen as noise, to
-* 1 GHz, far beyond the 24 MHz buffer loop and the line pole. The comparator band is not
+* 1 GHz, far beyond the 8 to 15 MHz buffer loop and the line pole. The comparator band is not
 * applied, so the figure is an upper estimate.
 foreach level 304 289 16 1
   alter vn dc = $level
