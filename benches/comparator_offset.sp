@@ -45,6 +45,10 @@ xbse sel_in vss vss vddd vddd sel2 sky130_fd_sc_hd__buf_2
 xsel vin x vss vss r2 vss samp vss vss sel2 vss vddc vss ramp_select
 xcmp x az out vbn vddc vss comparator
 
+* The floating plates hold the offset to tens of microvolts, and the default reltol moved the
+* figure by up to 0.8 LSB with the time step; at 1e-5 it holds within 0.01 LSB.
+.option reltol=1e-5
+
 .control
 save out r2 pix nlsb vddc
 tran 1n 6.6u

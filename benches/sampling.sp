@@ -46,12 +46,17 @@ Vss vss 0 0
 XSEL vin x vss vss vss r3 samp vss vss vss sel3 vddc vss ramp_select
 XCMP x az out vbn vddc vss comparator
 
+* The held charge is read at auto-zero release, the sampling instant. Read later, it also
+* carries the release step and the comparator's decision at zero input, and it moved by up to
+* 0.27 LSB between runs that held the same charge at release.
+.option reltol=1e-5
+
 .control
 save v(x) v(xcmp.g1) v(xcmp.g2) v(out) v(nlsb) v(ntclk)
 op
 let number = v(nlsb)
 set lsb = "$&number"
-let number = 9.8*v(ntclk)
+let number = 9*v(ntclk)
 set when = "$&number"
 let number = 10.4*v(ntclk)
 set tstop = "$&number"

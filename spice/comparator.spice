@@ -9,7 +9,7 @@ XCREF g2 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * STAGE 1
 * 20 uA tail, because the auto-zero must return 0.4 pC from a 1024 LSB row-to-row step within 125 ns
 XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* lvt pair keeps the tail in saturation at ss_cold, where d1 sits near 0.75 V
+* lvt pair for headroom; at ss_cold d1 sits at 0.64 V and the tail still ends in triode
 XM1 d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * short loads hold the stage gain near 20, so its pole stays under about 10 ns
@@ -17,19 +17,22 @@ XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Auto-zero uses nMOS switches only, since a pMOS half injected three times the charge and
-* left 1.2 LSB of offset. 3 um carries the first stage's return current at 105 C.
-XMZ1 g1 az d1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMZ2 g2 az d2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* left 1.2 LSB of offset. The switches and their dummies sit in a p-well on the tail, over a deep
+* n-well on vdd. Against vss the body effect left a 3 um switch almost off at 105 C, where d1 is
+* high, and the sampling error after a black row was 0.3 LSB at ss_hot.
+XMZ1 g1 az d1 tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMZ2 g2 az d2 tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* half-size dummies on the complement take back most of the switch charge
-XMD1 g1 azb g1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMD2 g2 azb g2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Dummies of 0.3 of the switch, not half, because the tail is near triode at ss_cold and turns
+* the common-mode step into offset there; half-size dummies left 0.2 LSB late at ss_cold.
+XMD1 g1 azb g1 tail sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMD2 g2 azb g2 tail sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMAZP azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAZN azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGE 2
-* 50 fF coupling against about 10 fF of gate keeps 80 % of the stage 1 swing
-XC2 g5 d2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 100 fF coupling halves the step that the stage 2 switch charge makes at g5, the main offset at ff_cold
+XC2 g5 d2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * standard-threshold pMOS, because lvt leaked enough at ff_hot to hold stage 3 mid-rail
 XM5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 d5 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -55,4 +58,6 @@ C2 g2 vss 3f
 C3 d2 vss 2f
 C4 g5 vss 2f
 C5 out vss 2f
+* p-well of the auto-zero switches over the deep n-well
+C6 tail vdd 21f
 .ends
