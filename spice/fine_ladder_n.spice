@@ -1,27 +1,31 @@
-.subckt fine_ladder_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 out vss
+.subckt fine_ladder_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 out vss top0 top1 top2 top3 top4 top5 top6 top7 top8 top9 top10
 
 * OUTER SWITCHES
 * Body on vss. Width is set by T18 at ss_cold, where VGS is 0.795 V with 0.825 V of VSB.
+* bottom bus
 xmb0 nb seg0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 140 ohm at T18 and ss_cold, 0.089 Ru
-xmt0 nt seg0 c1 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb1 nb seg1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt1 nt seg1 c2 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb2 nb seg2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt2 nt seg2 c3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb3 nb seg3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt3 nt seg3 c4 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb4 nb seg4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt4 nt seg4 c5 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb5 nb seg5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt5 nt seg5 c6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb6 nb seg6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt6 nt seg6 c7 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb7 nb seg7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt7 nt seg7 c8 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb8 nb seg8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt8 nt seg8 c9 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 xmb9 nb seg9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-xmt9 nt seg9 c10 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+* top bus, one switch on each coarse tap. The top bus sits on the bottom tap of the
+* segment while tap 0 is read, so the ladder carries no current and every node is at that tap.
+xmt0 nt top0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt1 nt top1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt2 nt top2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt3 nt top3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt4 nt top4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt5 nt top5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt6 nt top6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt7 nt top7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt8 nt top8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt9 nt top9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xmt10 nt top10 c10 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 
 * OUTER UNITS
 * Shortened by the mid-range switch resistance, so switch plus unit is one Ru.
@@ -60,22 +64,9 @@ xr28 f28 f29 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xr29 f29 f30 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xr30 f30 f31 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 
-* TAP ZERO SENSE
-* Tap 0 is the coarse tap itself, read through a sense switch that carries no current.
-xms0 s0 seg0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 kohm at T17 and ss_cold, settling only
-xms1 s0 seg1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2 s0 seg2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3 s0 seg3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms4 s0 seg4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms5 s0 seg5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms6 s0 seg6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms7 s0 seg7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms8 s0 seg8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms9 s0 seg9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * TAP SWITCHES
-xmp0 out tap0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 kohm at T18 and ss_cold
-xmp1 out tap1 f1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp0 out tap0 f31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on f31 beside tap 31, so that their charge cancels
+xmp1 out tap1 f1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 kohm at T18 and ss_cold
 xmp2 out tap2 f2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3 out tap3 f3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp4 out tap4 f4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,8 +100,7 @@ xmp31 out tap31 f31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 
 * WIRE ESTIMATES
 cnb nb vss 20f $ estimate, bus along ten outer switches
-cnt nt vss 20f
-cs0 s0 vss 10f
+cnt nt vss 22f $ estimate, bus along eleven outer switches
 cout out vss 15f
 cf1 f1 vss 2f $ estimate, tap strap
 cf2 f2 vss 2f

@@ -1,27 +1,31 @@
-.subckt fine_ladder_p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22 tapb23 tapb24 tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 out vdd vss
+.subckt fine_ladder_p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22 tapb23 tapb24 tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 out vdd vss topb0 topb1 topb2 topb3 topb4 topb5 topb6 topb7 topb8 topb9 topb10
 
 * OUTER SWITCHES
 * Each well sits on its own coarse tap, so VSB is zero and 0.775 V of VSG at T16 is all overdrive.
+* bottom bus
 xmb0 nb segb0 c0 c0 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06 $ 137 ohm at T16 and ss_cold, 0.087 Ru
-xmt0 nt segb0 c1 c1 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb1 nb segb1 c1 c1 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt1 nt segb1 c2 c2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb2 nb segb2 c2 c2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt2 nt segb2 c3 c3 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb3 nb segb3 c3 c3 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt3 nt segb3 c4 c4 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb4 nb segb4 c4 c4 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt4 nt segb4 c5 c5 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb5 nb segb5 c5 c5 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt5 nt segb5 c6 c6 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb6 nb segb6 c6 c6 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt6 nt segb6 c7 c7 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb7 nb segb7 c7 c7 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt7 nt segb7 c8 c8 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb8 nb segb8 c8 c8 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt8 nt segb8 c9 c9 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 xmb9 nb segb9 c9 c9 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
-xmt9 nt segb9 c10 c10 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+* top bus, one switch on each coarse tap. The top bus sits on the bottom tap of the
+* segment while tap 0 is read, so the ladder carries no current and every node is at that tap.
+xmt0 nt topb0 c0 c0 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt1 nt topb1 c1 c1 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt2 nt topb2 c2 c2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt3 nt topb3 c3 c3 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt4 nt topb4 c4 c4 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt5 nt topb5 c5 c5 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt6 nt topb6 c6 c6 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt7 nt topb7 c7 c7 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt8 nt topb8 c8 c8 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt9 nt topb9 c9 c9 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xmt10 nt topb10 c10 c10 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
 
 * OUTER UNITS
 * Shortened by the mid-range switch resistance, so switch plus unit is one Ru.
@@ -60,24 +64,11 @@ xr28 f28 f29 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xr29 f29 f30 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xr30 f30 f31 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 
-* TAP ZERO SENSE
-* Tap 0 is the coarse tap itself, read through a sense switch that carries no current.
-xms0 s0 segb0 c0 c0 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 kohm at T16 and ss_cold, settling only
-xms1 s0 segb1 c1 c1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2 s0 segb2 c2 c2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3 s0 segb3 c3 c3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms4 s0 segb4 c4 c4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms5 s0 segb5 c5 c5 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms6 s0 segb6 c6 c6 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms7 s0 segb7 c7 c7 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms8 s0 segb8 c8 c8 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms9 s0 segb9 c9 c9 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * TAP SWITCHES
 * The tap switches share one well on out. A well on vdd would add 0.2 V of threshold at T16,
 * so no device in this cell uses vdd.
-xmp0 out tapb0 s0 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 kohm at T16 and ss_cold
-xmp1 out tapb1 f1 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp0 out tapb0 f31 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on f31 beside tap 31, so that their charge cancels
+xmp1 out tapb1 f1 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 kohm at T16 and ss_cold
 xmp2 out tapb2 f2 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3 out tapb3 f3 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp4 out tapb4 f4 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -111,8 +102,7 @@ xmp31 out tapb31 f31 out sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 
 * WIRE ESTIMATES
 cnb nb vss 20f $ estimate, bus along ten outer switches
-cnt nt vss 20f
-cs0 s0 vss 10f
+cnt nt vss 22f $ estimate, bus along eleven outer switches
 cout out vss 15f
 cf1 f1 vss 2f $ estimate, tap strap
 cf2 f2 vss 2f
