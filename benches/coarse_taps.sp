@@ -22,14 +22,15 @@ rvdda vdda_in vdda 0.5
 * The four fine ladders stand on segments j, j + 8, j + 16 and j + 24, and cal_ref hangs its
 * static strings above t9, t17 and t25 with overlap 0, step 0 selected.
 xcoarse t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 0 coarse_ladder
+* Tap 16 is on, so each top bus follows the segment below it: top(k) = seg(k - 1).
 xramp0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9
-+ low low low low low low low low low low low low low low low low high low low low low low low low low low low low low low low low out0 0 fine_ladder_n
++ low low low low low low low low low low low low low low low low high low low low low low low low low low low low low low low low out0 0 low seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 fine_ladder_n
 xramp1 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9
-+ low low low low low low low low low low low low low low low low high low low low low low low low low low low low low low low low out1 0 fine_ladder_n
++ low low low low low low low low low low low low low low low low high low low low low low low low low low low low low low low low out1 0 low seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 fine_ladder_n
 xramp2 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9
-+ high high high high high high high high high high high high high high high high low high high high high high high high high high high high high high high high out2 vdda 0 fine_ladder_p
++ high high high high high high high high high high high high high high high high low high high high high high high high high high high high high high high high out2 vdda 0 high segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 fine_ladder_p
 xramp3 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9
-+ high high high high high high high high high high high high high high high high low high high high high high high high high high high high high high high high out3 vdda 0 fine_ladder_p
++ high high high high high high high high high high high high high high high high low high high high high high high high high high high high high high high high out3 vdda 0 high segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 fine_ladder_p
 xcal t9 t10 t17 t18 t25 t26 high low low high low low low low low low low calout vdda 0 high low high high high high high high high cal_ref
 
 * NEXT STAGES
