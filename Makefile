@@ -113,6 +113,8 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/draw_core.py build/layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/coarse_ladder.gds doc/layout_coarse_ladder.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ramp_buffer_p.gds doc/layout_ramp_buffer_p.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fine_ladder_n.gds doc/layout_fine_ladder_n.png
 
 clean:
 	rm -rf $(BUILD)

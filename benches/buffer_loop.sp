@@ -44,33 +44,18 @@ let pm_worst = 1000
 let gain_worst = 1000
 let ugf_worst = 1e12
 let ugf_best = 0
-let margin_worst = 1000
 
 * SATURATION
-* Worst VDS less VDSAT over every transistor of the four buffers at both ends of each ramp.
-* The clamp diodes between the fold nodes of ramp_buffer_p are left out, because they sit at
-* zero bias until a large step and are meant to be off.
-set pdevices = ( xmpb.msky130_fd_pr__pfet_01v8 xmpf1.msky130_fd_pr__pfet_01v8 xmpf2.msky130_fd_pr__pfet_01v8 xmnb.msky130_fd_pr__nfet_01v8 xmnp.msky130_fd_pr__nfet_01v8 xmnq.msky130_fd_pr__nfet_01v8 xmnc.msky130_fd_pr__nfet_01v8 xmpc.msky130_fd_pr__pfet_01v8_lvt xmtail.msky130_fd_pr__pfet_01v8 xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt xm9.msky130_fd_pr__pfet_01v8 xm10.msky130_fd_pr__pfet_01v8 xmo.msky130_fd_pr__nfet_01v8 xmpd.msky130_fd_pr__pfet_01v8 xmos.msky130_fd_pr__pfet_01v8 )
-set ndevices = ( xmnb.msky130_fd_pr__nfet_01v8 xmnf1.msky130_fd_pr__nfet_01v8 xmnf2.msky130_fd_pr__nfet_01v8 xmpb.msky130_fd_pr__pfet_01v8 xmpn.msky130_fd_pr__pfet_01v8 xmpq.msky130_fd_pr__pfet_01v8 xmpc.msky130_fd_pr__pfet_01v8_lvt xmnc.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__nfet_01v8 xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__pfet_01v8 xm4.msky130_fd_pr__pfet_01v8 xm5.msky130_fd_pr__pfet_01v8_lvt xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__nfet_01v8 xmo.msky130_fd_pr__pfet_01v8 xmnd.msky130_fd_pr__nfet_01v8 xmos.msky130_fd_pr__nfet_01v8 )
+* ngspice lists every transistor's current, VDS and VDSAT after each operating point, and
+* scripts/saturation.py takes the least margin of the conducting ones in the four buffers.
+* Extracted devices are renumbered, so no device is named here. The clamp diodes of
+* ramp_buffer_p and the dummies carry no current and fall under its floor.
 
 foreach level 0 1
   alterparam level = $level
   reset
   op
-  foreach k 0 1 2 3
-    if $k < 2
-      set devices = ( $pdevices )
-    else
-      set devices = ( $ndevices )
-    end
-    foreach d $devices
-      let margin = 1000*(@m.xb{$k}.{$d}[vds] - @m.xb{$k}.{$d}[vdsat])
-      if margin < margin_worst
-        let margin_worst = margin
-        set margin_device = "xb$k $d level $level"
-      end
-    end
-  end
+  show m : id vds vdsat
   ac dec 40 10 1g
   foreach k 0 1 2 3
     let h = v(out$k)/v(in$k)
@@ -100,12 +85,9 @@ let phase_margin_deg = pm_worst
 let loop_gain_db = gain_worst
 let ugf_mhz = ugf_worst/1e6
 let ugf_max_mhz = ugf_best/1e6
-let saturation_margin_mv = margin_worst
-echo "least saturation margin at $margin_device"
 print phase_margin_deg
 print loop_gain_db
 print ugf_mhz
 print ugf_max_mhz
-print saturation_margin_mv
 .endc
 .end

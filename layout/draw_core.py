@@ -12,6 +12,7 @@ LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_PIN = (68, 16)
+MET2_PIN = (69, 16)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
@@ -27,6 +28,8 @@ PSDM = (94, 20)
 LVTN = (125, 44)
 NPC = (95, 20)
 RPM = (86, 20)
+NWELL = (64, 20)
+CAPM = (89, 44)
 
 # KIT RESISTANCES
 # Sheet (ohm/sq) and cut (ohm) values of the typical and high variants of the extraction
@@ -91,7 +94,7 @@ def resistor_unit(cell, x, y, width, length):
     rect(cell, POLY, x, y, x + width, top)
     rect(cell, POLY_RES, x, y + HEAD, x + width, y + HEAD + length)
 
-    slots = int((width - 0.16 + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE))
+    slots = int((width - 0.16 + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE) + 1e-6)
     x0 = snap(x + (width - (slots * (SLOT_WIDTH + SLOT_SPACE) - SLOT_SPACE)) / 2)
     heads = []
     for slot_y, low, high in ((y + HEAD - SLOT, y, y + HEAD + HEAD_OVERLAP),
@@ -160,10 +163,10 @@ def resistor_row(cell, x, y, count, width, length, gap):
     return units, dummies
 
 
-def tap_row(cell, x1, y1, x2, y2):
-    """p+ substrate tie with li, mcon and met1 over its whole length. Returns the met1 box."""
+def tie_row(cell, x1, y1, x2, y2, implant):
+    """Tap of either kind with li, mcon and met1 over its whole length. Returns the met1 box."""
     rect(cell, TAP, x1, y1, x2, y2)
-    rect(cell, PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     for layer in (LI, MET1):
         rect(cell, layer, x1, y1, x2, y2)
     margin = (y2 - y1 - 0.17) / 2
@@ -172,18 +175,29 @@ def tap_row(cell, x1, y1, x2, y2):
     return (x1, y1, x2, y2)
 
 
-def nfet(cell, x, y, width, length, fingers):
-    """nfet_01v8_lvt of vertical gates joined by a poly bar on top, with its own p+ tie below.
-    Sources (the outer and every other contact column) meet on a met1 bar below the diff,
-    drains on a met2 bar across the middle. Returns the met boxes of source, drain, gate and
-    body."""
-    column = 0.5         # contact column between gates, licon 0.165 from each gate
+def label(cell, layer, name, x, y, half=0.15):
+    """Pin shape and text, small enough to lie on the metal it names."""
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(db.DBox(x - half, y - half, x + half, y + half))
+    cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def mosfet(cell, x, y, kind, vt, width, length, fingers, tied=False, dummy=False):
+    """MOSFET of vertical gates under a poly bar, with its own body tie below.
+
+    Sources (the outer and every other contact column) meet on a met1 bar below the diff, which
+    reaches 1.2 um to the left for a riser; drains meet on a met2 bar across the middle. The
+    tie reaches 1.2 um to the right. With tied, the source bar and the tie are one plate; a
+    dummy also ties every column and its gate to the source. Returns the riser points
+    (x, y, layer) of its terminals and its extent."""
+    column = 0.5
     pitch = length + column
-    right = x + fingers * pitch + column
+    right = snap(x + fingers * pitch + column)
     top = y + width
     rect(cell, DIFF, x, y, right, top)
-    rect(cell, NSDM, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
-    rect(cell, LVTN, x - 0.18, y - 0.18, right + 0.18, top + 0.18)
+    rect(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    if vt == "lvt":
+        rect(cell, LVTN, x - 0.18, y - 0.18, right + 0.18, top + 0.18)
 
     # GATES
     bar = (x, top + 0.2, right, top + 0.57)
@@ -196,30 +210,474 @@ def nfet(cell, x, y, width, length, fingers):
     gate_li = (bar[0], bar[1] + 0.02, bar[2], bar[3] - 0.02)
     rect(cell, LI, *gate_li)
     cuts(cell, MCON, gate_li[0] + 0.06, gate_li[1], gate_li[2] - 0.06, gate_li[3], 0.17, 0.19)
-    gate_metal = (bar[0], bar[1], bar[2], bar[3] + 0.1)
-    rect(cell, MET1, *gate_metal)
+    rect(cell, MET1, bar[0], bar[1], bar[2], bar[3] + 0.1)
 
     # CONTACT COLUMNS
-    source_bar = (x, y - 0.7, right, y - 0.35)
-    drain_bar = (x, y + width / 2 - 0.25, right, y + width / 2 + 0.25)
+    source_bar = (x - 1.2, y - 0.7, right, y - 0.35)
+    middle = snap(y + width / 2)
     rect(cell, MET1, *source_bar)
-    rect(cell, MET2, *drain_bar)
+    if not dummy:
+        rect(cell, MET2, x, middle - 0.25, right, middle + 0.25)
     for index in range(fingers + 1):
-        left = x + index * pitch
-        centre = left + column / 2
+        centre = x + index * pitch + column / 2
         cuts(cell, LICON, centre - 0.085, y + 0.1, centre + 0.085, top - 0.1, 0.17, 0.17)
         rect(cell, LI, centre - 0.165, y, centre + 0.165, top)
         cuts(cell, MCON, centre - 0.085, y + 0.06, centre + 0.085, top - 0.06, 0.17, 0.19)
-        if index % 2 == 0:
+        if index % 2 == 0 or dummy:
             rect(cell, MET1, centre - 0.145, source_bar[1], centre + 0.145, top)
         else:
             rect(cell, MET1, centre - 0.145, y, centre + 0.145, top)
-            cuts(cell, VIA1, centre - 0.075, drain_bar[1] + 0.06, centre + 0.075, drain_bar[3] - 0.06,
-                 0.15, 0.17)
+            cuts(cell, VIA1, centre - 0.075, middle - 0.19, centre + 0.075, middle + 0.19, 0.15, 0.17)
+    if dummy:
+        rect(cell, MET1, right, bar[1], right + 0.4, bar[3] + 0.1)
+        rect(cell, MET1, right + 0.1, source_bar[1], right + 0.4, bar[3] + 0.1)
+        rect(cell, MET1, right, source_bar[1], right + 0.4, source_bar[3])
 
     # BODY TIE
-    body = tap_row(cell, x, source_bar[1] - 0.75, right, source_bar[1] - 0.3)
-    return {"source": source_bar, "drain": drain_bar, "gate": gate_metal, "body": body}
+    tie = tie_row(cell, x, y - 1.45, right + 1.2, y - 1.0, PSDM if kind == "n" else NSDM)
+    points = {"s": (x - 0.9, y - 0.525, MET1)}
+    if tied or dummy:
+        rect(cell, MET1, x, y - 1.0, right, y - 0.7)
+    else:
+        points["b"] = (right + 0.9, y - 1.225, MET1)
+    if not dummy:
+        points["d"] = (x + 0.3, middle, MET2)
+        points["g"] = (right - 0.3, (bar[1] + bar[3] + 0.1) / 2, MET1)
+    return points, (x - 1.2, tie[1], right + 1.2, bar[3] + 0.1)
+
+
+def resistor_chain(cell, x, y, width, length, count, gap, reach=1.3):
+    """Units in series, joined head to head alternately at the top and the bottom. Returns the
+    riser points of both ends and the poly extent. The first end is read from the left of the
+    chain, the last from the right, or straight up from a top head, each at reach - 0.4 from
+    the chain."""
+    heads = []
+    for index in range(count):
+        bottom, top, _ = resistor_unit(cell, x + index * (width + gap), y, width, length)
+        heads.append((bottom, top))
+        for box in (bottom, top):
+            rect(cell, MET1, *box)
+    for index in range(count - 1):
+        side = 1 if index % 2 == 0 else 0
+        left, right = heads[index][side], heads[index + 1][side]
+        rect(cell, MET1, left[0], left[1], right[2], left[3])
+    right_edge = x + count * (width + gap) - gap
+    first = heads[0][0]
+    rect(cell, MET1, x - reach, first[1], first[2], first[3])
+    ends = [(x - reach + 0.4, (first[1] + first[3]) / 2, MET1)]
+    last = heads[-1][1 if count % 2 else 0]
+    if count % 2:
+        ends.append(((last[0] + last[2]) / 2, (last[1] + last[3]) / 2, MET1))
+    else:
+        rect(cell, MET1, last[0], last[1], right_edge + reach, last[3])
+        ends.append((right_edge + reach - 0.4, (last[1] + last[3]) / 2, MET1))
+    extent = (x, y, right_edge, y + 2 * HEAD + length)
+    resistor_implants(cell, *extent)
+    return ends, extent
+
+
+def mim(cell, x, y, width, length):
+    """cap_mim_m3_1 unit: met3 bottom plate reaching 2.2 um below the top plate for its via2,
+    met4 over the top plate through a via3 grid. Returns the bottom plate's landing strip and
+    the met4 box."""
+    rect(cell, CAPM, x, y, x + width, y + length)
+    rect(cell, MET3, x - 0.5, y - 2.2, x + width + 0.5, y + length + 0.5)
+    cuts(cell, VIA3, x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3, 0.2, 0.8)
+    rect(cell, MET4, x, y, x + width, y + length)
+    return (x - 0.5, y - 2.2, x + width + 0.5, y - 1.2), (x, y, x + width, y + length)
+
+
+class Channel:
+    """Straight met3 tracks, one a net, fed by straight met2 risers from both sides."""
+
+    def __init__(self, cell, nets, base, pitch=1.0, widths=None):
+        self.cell = cell
+        self.width = {net: (widths or {}).get(net, 0.5) for net in nets}
+        self.track = {}
+        y = base
+        for index, net in enumerate(nets):
+            if index:
+                y += max(pitch, (self.width[nets[index - 1]] + self.width[net]) / 2 + 0.5)
+            self.track[net] = snap(y)
+        self.risers = []
+        self.nets = []
+
+    def free(self, x1, x2, low, high):
+        return all(x2 < other_x1 - 0.3 or x1 > other_x2 + 0.3 or high < other_low - 0.3
+                   or low > other_high + 0.3
+                   for other_x1, other_x2, other_low, other_high in self.risers)
+
+    def strap(self, net, x, y, layer, width, pad, up):
+        """Riser of met2 between a landing at y and the net's track, with via arrays at both
+        ends. Returns its wiring elements."""
+        track, half = self.track[net], self.width[net] / 2
+        x1, x2 = snap(x - width / 2), snap(x + width / 2)
+        low, high = (y - pad / 2, track + half) if up else (track - half, y + pad / 2)
+        self.risers.append((x1, x2, low, high))
+        self.nets.append((net, x1, x2))
+        rect(self.cell, MET2, x1, low, x2, high)
+        elements = [(MET2, abs(track - y) / width)]
+        count = cuts(self.cell, VIA2, x1 + 0.05, track - half + 0.05, x2 - 0.05, track + half - 0.05,
+                     0.2, 0.2)
+        elements.append((VIA2, 1 / count))
+        if layer == MET1:
+            rect(self.cell, MET1, x1, y - pad / 2, x2, y + pad / 2)
+            count = cuts(self.cell, VIA1, x1 + 0.05, y - pad / 2 + 0.05, x2 - 0.05, y + pad / 2 - 0.05,
+                         0.15, 0.17)
+            elements.append((VIA1, 1 / count))
+        elif layer == MET3:
+            count = cuts(self.cell, VIA2, x1 + 0.05, y - pad / 2 + 0.05, x2 - 0.05, y + pad / 2 - 0.05,
+                         0.2, 0.2)
+            elements.append((VIA2, 1 / count))
+        return elements
+
+    def rise(self, net, point, width=0.4, pad=0.4):
+        """Riser from a device terminal below up to its net's track."""
+        x, y, layer = point
+        x, y = snap(x), snap(y)
+        if not self.free(x - width / 2, x + width / 2, y - pad / 2, self.track[net]):
+            raise ValueError(f"riser of {net} at x = {x:.3f} meets another")
+        return self.strap(net, x, y, layer, width, pad, True)
+
+    def drop(self, net, x_choices, y, layer=MET3, width=0.4, pad=0.4):
+        """Riser from a landing above down to the net's track, at the first free x. Returns its
+        x and wiring elements."""
+        y = snap(y)
+        for x in x_choices:
+            x = snap(x)
+            if self.free(x - width / 2, x + width / 2, self.track[net], y + pad / 2):
+                return x, self.strap(net, x, y, layer, width, pad, False)
+        raise ValueError(f"no free place for a riser of {net}")
+
+    def draw(self, ports):
+        spans = defaultdict(list)
+        for net, x1, x2 in self.nets:
+            spans[net] += [x1, x2]
+        self.lengths = {}
+        for net, xs in spans.items():
+            y, half = self.track[net], self.width[net] / 2
+            self.lengths[net] = max(xs) - min(xs) + 0.3
+            rect(self.cell, MET3, min(xs) - 0.15, y - half, max(xs) + 0.15, y + half)
+            if net in ports:
+                pin(self.cell, MET3_PIN, net, min(xs) + 0.25, y)
+
+
+# RAMP BUFFER P
+# Devices as in spice/ramp_buffer_p.spice: name, kind, vt, finger width, L, fingers, d, g, s, b.
+# Matched pairs are split into halves placed ABBA between dummies on the pair's rail.
+BUFFER_GROUPS = [
+    ("tail", [
+        ("dummy", "p", "lvt", 7.5, 0.65, 1, "tail"),
+        ("xm1", "p", "lvt", 7.5, 0.65, 10, "f1", "out", "tail", "tail"),
+        ("xm2", "p", "lvt", 7.5, 0.65, 10, "f2", "in", "tail", "tail"),
+        ("xm2", "p", "lvt", 7.5, 0.65, 10, "f2", "in", "tail", "tail"),
+        ("xm1", "p", "lvt", 7.5, 0.65, 10, "f1", "out", "tail", "tail"),
+        ("dummy", "p", "lvt", 7.5, 0.65, 1, "tail"),
+    ]),
+    ("substrate", [
+        ("dummy", "n", "svt", 12.0, 4.0, 1, "vss"),
+        ("xm3", "n", "svt", 12.0, 4.0, 2, "f1", "ng", "vss", "vss"),
+        ("xm4", "n", "svt", 12.0, 4.0, 2, "f2", "ng", "vss", "vss"),
+        ("xm4", "n", "svt", 12.0, 4.0, 2, "f2", "ng", "vss", "vss"),
+        ("xm3", "n", "svt", 12.0, 4.0, 2, "f1", "ng", "vss", "vss"),
+        ("dummy", "n", "svt", 12.0, 4.0, 1, "vss"),
+        ("xmk1", "n", "lvt", 5.0, 0.5, 2, "f2", "f2", "f1", "vss"),
+        ("xmk2", "n", "lvt", 5.0, 0.5, 2, "f1", "f1", "f2", "vss"),
+        ("dummy", "n", "svt", 5.0, 1.0, 1, "vss"),
+        ("xm5", "n", "svt", 5.0, 1.0, 2, "d", "nc", "f1", "vss"),
+        ("xm6", "n", "svt", 5.0, 1.0, 2, "o1", "nc", "f2", "vss"),
+        ("xm6", "n", "svt", 5.0, 1.0, 2, "o1", "nc", "f2", "vss"),
+        ("xm5", "n", "svt", 5.0, 1.0, 2, "d", "nc", "f1", "vss"),
+        ("dummy", "n", "svt", 5.0, 1.0, 1, "vss"),
+        ("xmo", "n", "svt", 8.0, 1.0, 8, "out", "o1", "vss", "vss"),
+    ]),
+    ("resistors", [
+        ("xrz", 1.41, 2.5, 1, "o1", "z"),
+    ]),
+    ("vdd", [
+        ("xmpc", "p", "lvt", 8.0, 1.0, 2, "pc", "pc", "sp", "vdd"),
+        ("dummy", "p", "lvt", 8.0, 1.0, 1, "vdd"),
+        ("xm7", "p", "lvt", 8.0, 1.0, 1, "d", "pc", "x1", "vdd"),
+        ("xm8", "p", "lvt", 8.0, 1.0, 1, "o1", "pc", "x2", "vdd"),
+        ("xm8", "p", "lvt", 8.0, 1.0, 1, "o1", "pc", "x2", "vdd"),
+        ("xm7", "p", "lvt", 8.0, 1.0, 1, "d", "pc", "x1", "vdd"),
+        ("dummy", "p", "lvt", 8.0, 1.0, 1, "vdd"),
+        ("dummy", "p", "svt", 8.0, 1.0, 1, "vdd"),
+        ("xm9", "p", "svt", 8.0, 1.0, 2, "x1", "d", "vdd", "vdd"),
+        ("xm10", "p", "svt", 8.0, 1.0, 2, "x2", "d", "vdd", "vdd"),
+        ("xm10", "p", "svt", 8.0, 1.0, 2, "x2", "d", "vdd", "vdd"),
+        ("xm9", "p", "svt", 8.0, 1.0, 2, "x1", "d", "vdd", "vdd"),
+        ("dummy", "p", "svt", 8.0, 1.0, 1, "vdd"),
+        ("xmos", "p", "svt", 8.0, 2.0, 16, "out", "pg2", "vdd", "vdd"),
+        ("xmpd", "p", "svt", 4.0, 2.0, 2, "pd", "pd", "vdd", "vdd"),
+        ("xmtail", "p", "svt", 8.0, 1.0, 24, "tail", "ibias", "vdd", "vdd"),
+        ("xmpf1", "p", "svt", 8.0, 1.0, 4, "nb", "pg", "vdd", "vdd"),
+        ("xmpb", "p", "svt", 8.0, 1.0, 4, "ibias", "ibias", "vdd", "vdd"),
+        ("xmpf2", "p", "svt", 8.0, 1.0, 4, "nc", "pg", "vdd", "vdd"),
+    ]),
+    ("substrate", [
+        ("xmnc", "n", "svt", 10.0, 1.0, 2, "nc", "nc", "sc", "vss"),
+        ("dummy", "n", "svt", 6.0, 4.0, 1, "vss"),
+        ("xmnp", "n", "svt", 6.0, 4.0, 2, "pc", "nb", "vss", "vss"),
+        ("xmnb", "n", "svt", 6.0, 4.0, 2, "nb", "nb", "vss", "vss"),
+        ("xmnq", "n", "svt", 6.0, 4.0, 2, "pd", "nb", "vss", "vss"),
+        ("dummy", "n", "svt", 6.0, 4.0, 1, "vss"),
+    ]),
+    # name, width, unit length, units, first end, last end; drawn above the channel
+    ("filters", [
+        ("xrpd", 0.35, 12.5, 8, "pd", "pg2"),
+        ("xrpg", 0.35, 12.5, 8, "ibias", "pg"),
+        ("xrnb", 0.35, 12.5, 8, "nb", "ng"),
+        ("xrnc", 0.69, 15.0, 4, "sc", "vss"),
+        ("xrpc", 0.69, 11.25, 4, "vdd", "sp"),
+    ]),
+]
+# name, side, top plate, bottom plate
+BUFFER_CAPS = [
+    ("xcnb", 20.0, "ng", "vss"), ("xcout", 28.0, "out", "vss"), ("xcc", 28.0, "z", "out"),
+    ("xcc", 28.0, "z", "out"), ("xcc", 28.0, "z", "out"), ("xcc", 28.0, "z", "out"),
+    ("xcpd", 20.0, "pg2", "vdd"), ("xcsp", 20.0, "sp", "vdd"), ("xcpg", 20.0, "pg", "vdd"),
+    ("xcsc", 20.0, "sc", "vss"),
+]
+# high-impedance nets on the tracks nearest the devices
+BUFFER_TRACKS = ["f1", "f2", "o1", "d", "x1", "x2", "z", "tail", "in", "out", "pc", "nc", "sc", "sp",
+                 "ng", "nb", "pg", "pg2", "pd", "ibias", "vss", "vdd"]
+BUFFER_PORTS = ["in", "out", "ibias", "vdd", "vss"]
+DEVICE_GAP = 2.6
+GROUP_GAP = 5.0
+
+
+def draw_ramp_buffer_p(layout):
+    cell = layout.create_cell("ramp_buffer_p")
+    terminals = []
+    x = 0.0
+    top = 0.0
+
+    # DEVICE ROW
+    for well, devices in BUFFER_GROUPS:
+        if well == "filters":
+            continue
+        if well == "resistors":
+            for name, width, length, count, first, last in devices:
+                ends, extent = resistor_chain(cell, x, 0.0, width, length, count, 1.2)
+                terminals += [(first, ends[0]), (last, ends[1])]
+                top = max(top, extent[3])
+                x = extent[2] + 4.0
+            x += GROUP_GAP - 4.0
+            continue
+        group_left = x - 1.2
+        for device in devices:
+            name, kind, vt, width, length, fingers = device[:6]
+            if name == "dummy":
+                points, extent = mosfet(cell, x, 0.0, kind, vt, width, length, fingers, dummy=True)
+                nets = {"s": device[6]}
+            else:
+                drain, gate, source, body = device[6:]
+                points, extent = mosfet(cell, x, 0.0, kind, vt, width, length, fingers,
+                                        tied=source == body)
+                nets = {"d": drain, "g": gate, "s": source, "b": body}
+            terminals += [(nets[key], point) for key, point in points.items()]
+            top = max(top, extent[3])
+            x = extent[2] + DEVICE_GAP
+            group_right = extent[2]
+        if well != "substrate":
+            rect(cell, NWELL, group_left - 0.4, -1.45 - 0.4, group_right + 0.4, top + 0.1)
+        x += GROUP_GAP
+
+    # CHANNEL
+    channel = Channel(cell, BUFFER_TRACKS, snap(top + 2.0))
+    for net, point in terminals:
+        channel.rise(net, point)
+
+    # CAPACITORS
+    # the Miller units sit over xrz
+    cap_y = snap(channel.track[BUFFER_TRACKS[-1]] + 5.0)
+    z_x = next(point[0] for net, point in terminals if net == "z")
+    before = sum(side + 3.0 for name, side, *_ in BUFFER_CAPS[:BUFFER_CAPS.index(("xcc", 28.0, "z", "out"))])
+    x = snap(max(0.0, z_x - before - 2 * 31.0))
+    for name, side, top_net, bottom_net in BUFFER_CAPS:
+        landing, plate = mim(cell, x, cap_y, side, side)
+        y = (landing[1] + landing[3]) / 2
+        choices = [landing[0] + 1.0 + 0.7 * step for step in range(int(side / 2 / 0.7))]
+        channel.drop(bottom_net, choices, y)
+        # top plate: met4 strap down to a met3 pad clear of the bottom plate
+        choices = [plate[2] - 1.0 - 0.7 * step for step in range(int(side / 2 / 0.7))]
+        pad_y = cap_y - 3.0
+        for choice in choices:
+            try:
+                pad_x, _ = channel.drop(top_net, [choice], pad_y)
+                break
+            except ValueError:
+                continue
+        else:
+            raise ValueError(f"{name}: no place for its top plate riser")
+        rect(cell, MET3, pad_x - 0.3, pad_y - 0.3, pad_x + 0.3, pad_y + 0.3)
+        rect(cell, VIA3, pad_x - 0.1, pad_y - 0.1, pad_x + 0.1, pad_y + 0.1)
+        rect(cell, MET4, pad_x - 0.3, pad_y - 0.3, pad_x + 0.3, plate[1] + 1.0)
+        x += side + 3.0
+
+    # GATE FILTERS
+    # beside the capacitors, each end dropping to its track from the chain's side
+    x += 2.0
+    for name, width, length, count, first, last in dict(BUFFER_GROUPS)["filters"]:
+        right_edge = x + count * (width + 1.2) - 1.2
+        tracks = (channel.track[first], channel.track[last])
+        reach = next(reach for reach in (1.3 + 0.7 * step for step in range(10))
+                     if channel.free(x - reach + 0.2, x - reach + 0.6, tracks[0], cap_y)
+                     and channel.free(right_edge + reach - 0.6, right_edge + reach - 0.2, tracks[1], cap_y))
+        ends, extent = resistor_chain(cell, x, cap_y - 2.0, width, length, count, 1.2, reach)
+        for net, (end_x, end_y, layer) in zip((first, last), ends):
+            channel.drop(net, [end_x], end_y, layer)
+        x = extent[2] + reach + 3.0
+
+    channel.draw(BUFFER_PORTS)
+    return cell, channel
+
+
+# FINE LADDER N
+# Outer switches as in spice/fine_ladder_n.spice, 128 um in 16 fingers of 8 um, which keeps
+# every n-diff within 15 um of its tie.
+FINE_UNITS = 32
+FINE_UNIT_WIDTH = 1.41
+FINE_INNER_LENGTH = 7.0
+FINE_OUTER_LENGTH = 6.73
+FINE_UNIT_OHM = 1890.0  # tt, one inner unit
+BUS_WIDTH = 3.0
+DRAIN_RISER = 3.0
+FINE_PITCH = 3.75    # one tap switch a column, its risers in the gap beside a unit
+FINE_GAP = FINE_PITCH - FINE_UNIT_WIDTH
+
+
+def fine_unit_place(unit):
+    """Column of ladder unit 1 to 32. Units k and 33 - k stand side by side, so every pair has
+    its centroid at its own place and the string folds once across the array."""
+    return 2 * (unit - 1) if unit <= FINE_UNITS // 2 else 2 * (FINE_UNITS - unit) + 1
+
+
+def fine_node(index):
+    return "nb" if index == 0 else "nt" if index == FINE_UNITS else f"f{index}"
+
+
+def draw_fine_ladder_n(layout):
+    """Returns the cell, its channel and the wiring elements from each outer switch's drain
+    bar to its outer unit's head."""
+    cell = layout.create_cell("fine_ladder_n")
+    rises = []
+    extents = []
+
+    # OUTER SWITCHES
+    # bottom and top switch of each coarse tap side by side, sources joined on one met1 bar
+    drains = []
+    x = 0.0
+    for tap in range(11):
+        left_bar = None
+        for bus, gate, present in (("nb", f"seg{tap}", tap < 10), ("nt", f"top{tap}", True)):
+            if not present:
+                continue
+            points, extent = mosfet(cell, x, 0.0, "n", "lvt", 8.0, 0.15, 16)
+            extents.append(extent)
+            drains.append((bus, gate, points["d"][1], extent[0] + 1.2, extent[2] - 1.2))
+            label(cell, MET1_PIN, gate, *points["g"][:2])
+            if left_bar is not None:
+                rect(cell, MET1, left_bar, -0.7, extent[0], -0.35)
+            else:
+                label(cell, MET1_PIN, f"c{tap}", points["s"][0], points["s"][1])
+            left_bar = extent[2] - 1.2
+            x = extent[2] + DEVICE_GAP
+    switches_right = x
+
+    # TAP SWITCHES
+    # in the order of their nodes across the array, each in the gap beside a ladder unit
+    def node_place(index):
+        if index == 0:
+            index = FINE_UNITS - 1
+        return (fine_unit_place(index) + fine_unit_place(index + 1)) / 2
+
+    order = sorted(range(FINE_UNITS), key=lambda index: (node_place(index), index))
+    ladder_left = snap(switches_right + 6.0)
+    for lane, index in enumerate(order):
+        x = ladder_left + (lane + 1) * FINE_PITCH + 2.9
+        points, extent = mosfet(cell, x, 0.0, "n", "lvt", 2.0, 0.15, 1)
+        extents.append(extent)
+        rises.append(("out", points["d"]))
+        rises.append((fine_node(index if index else FINE_UNITS - 1), points["s"]))
+        label(cell, MET1_PIN, f"tap{index}", *points["g"][:2])
+    row_right = extents[-1][2]
+
+    # SUBSTRATE RAIL
+    # Every tie of the row on one met1 rail, which is vss.
+    rect(cell, MET1, extents[0][0], -1.45, row_right, -1.0)
+    label(cell, MET1_PIN, "vss", extents[0][0] + 0.4, -1.225)
+    rises.append(("vss", (extents[0][0] + 0.3, -1.225, MET1)))
+    top = max(extent[3] for extent in extents)
+
+    # CHANNEL
+    # The two buses carry the ladder current, so they are wide, fed by wide risers, and next to
+    # the ladder.
+    tracks = ["out"] + [f"f{index}" for index in range(1, FINE_UNITS)] + ["vss", "nt", "nb"]
+    channel = Channel(cell, tracks, snap(top + 3.0), widths={"nb": BUS_WIDTH, "nt": BUS_WIDTH})
+    paths = {}
+    for bus, gate, y, x1, x2 in drains:
+        # drain bar fed along its length and read at its middle
+        bar = (MET2, (x2 - x1) / 2 / 0.5 / 6)
+        riser = channel.rise(bus, ((x1 + x2) / 2, y, MET2), DRAIN_RISER, 0.5)
+        paths[gate] = (bus, (x1 + x2) / 2, [bar] + riser)
+    for net, point in rises:
+        channel.rise(net, point)
+
+    # LADDER
+    # One row of 32 units between two dummies. Each head drops straight to its node's track,
+    # the bottom head from its left half and the top head from its right half. The outer units
+    # have their bus end at the bottom, so that end drops wide and short.
+    ladder_y = snap(channel.track["nb"] + 3.0)
+    span = (FINE_UNITS + 2) * FINE_PITCH
+    for place in (-1, FINE_UNITS):
+        unit_x = ladder_left + (place + 1) * FINE_PITCH
+        bottom, head_top, _ = resistor_unit(cell, unit_x, ladder_y, FINE_UNIT_WIDTH, 7.0)
+        rect(cell, MET1, bottom[0], bottom[1], bottom[2], head_top[3])
+        channel.drop("vss", [unit_x + 0.3, unit_x + 0.7, unit_x + 1.1], (bottom[1] + bottom[3]) / 2, MET1)
+    ends = {}
+    for unit in range(1, FINE_UNITS + 1):
+        unit_x = ladder_left + (fine_unit_place(unit) + 1) * FINE_PITCH
+        outer = unit in (1, FINE_UNITS)
+        bottom, head_top, _ = resistor_unit(cell, unit_x, ladder_y, FINE_UNIT_WIDTH,
+                                            FINE_OUTER_LENGTH if outer else FINE_INNER_LENGTH)
+        for box in (bottom, head_top):
+            rect(cell, MET1, *box)
+        low, high = fine_node(unit - 1), fine_node(unit)
+        if unit == FINE_UNITS:
+            low, high = high, low
+        middle = (bottom[1] + bottom[3]) / 2
+        if outer:
+            ends[low] = channel.drop(low, [unit_x + 0.3], middle, MET1, 0.55, 1.6)
+        else:
+            channel.drop(low, [unit_x + 0.3], middle, MET1)
+        channel.drop(high, [unit_x + 1.11], (head_top[1] + head_top[3]) / 2, MET1)
+    resistor_implants(cell, ladder_left, ladder_y, ladder_left + span - FINE_GAP,
+                      ladder_y + 2 * HEAD + FINE_INNER_LENGTH)
+
+    channel.draw(["out"])
+
+    # BUS WIRING
+    # from each switch's drain bar along its bus to the outer unit's head
+    wiring = {}
+    for gate, (bus, x, elements) in paths.items():
+        end_x, end_elements = ends[bus]
+        track = (MET3, abs(end_x - x) / channel.width[bus])
+        wiring[gate] = elements + [track] + end_elements
+    return cell, channel, wiring
+
+
+def bus_report(wiring):
+    """Prints the bus resistance of every outer switch and returns the worst over Ru."""
+    print("switch   typical_ohm  high_ohm")
+    worst = 0.0
+    for gate, elements in wiring.items():
+        typical, high = ohms(elements, "typical"), ohms(elements, "high")
+        worst = max(worst, high / FINE_UNIT_OHM)
+        print(f"{gate:7s}  {typical:11.3f}  {high:8.3f}")
+    print(f"worst bus wiring = {worst * FINE_UNIT_OHM:.3f} ohm = {worst:.4f} Ru")
+    return worst
 
 
 # COARSE LADDER
@@ -509,6 +967,20 @@ def main():
     layout.dbu = 0.001
     cell, wirings = draw_coarse_ladder(layout)
     layout.write(str(out / "coarse_ladder.gds"))
+
+    buffer = db.Layout()
+    buffer.dbu = 0.001
+    _, channel = draw_ramp_buffer_p(buffer)
+    buffer.write(str(out / "ramp_buffer_p.gds"))
+    print("ramp_buffer_p track lengths (um): " + ", ".join(
+        f"{net} {channel.lengths[net]:.0f}" for net in BUFFER_TRACKS))
+
+    ladder = db.Layout()
+    ladder.dbu = 0.001
+    _, _, wiring = draw_fine_ladder_n(ladder)
+    ladder.write(str(out / "fine_ladder_n.gds"))
+    if bus_report(wiring) > 0.01:
+        sys.exit("fine_ladder_n: bus wiring above 0.01 Ru")
     if report(wirings) > 0.1:
         sys.exit("coarse_ladder: segment wiring unbalanced")
 

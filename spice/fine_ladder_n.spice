@@ -98,39 +98,4 @@ xmp29 out tap29 f29 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 xmp30 out tap30 f30 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp31 out tap31 f31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-cnb nb vss 20f $ estimate, bus along ten outer switches
-cnt nt vss 22f $ estimate, bus along eleven outer switches
-cout out vss 15f
-cf1 f1 vss 2f $ estimate, tap strap
-cf2 f2 vss 2f
-cf3 f3 vss 2f
-cf4 f4 vss 2f
-cf5 f5 vss 2f
-cf6 f6 vss 2f
-cf7 f7 vss 2f
-cf8 f8 vss 2f
-cf9 f9 vss 2f
-cf10 f10 vss 2f
-cf11 f11 vss 2f
-cf12 f12 vss 2f
-cf13 f13 vss 2f
-cf14 f14 vss 2f
-cf15 f15 vss 2f
-cf16 f16 vss 2f
-cf17 f17 vss 2f
-cf18 f18 vss 2f
-cf19 f19 vss 2f
-cf20 f20 vss 2f
-cf21 f21 vss 2f
-cf22 f22 vss 2f
-cf23 f23 vss 2f
-cf24 f24 vss 2f
-cf25 f25 vss 2f
-cf26 f26 vss 2f
-cf27 f27 vss 2f
-cf28 f28 vss 2f
-cf29 f29 vss 2f
-cf30 f30 vss 2f
-cf31 f31 vss 2f
 .ends fine_ladder_n

@@ -78,10 +78,4 @@ xcc z out sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 * 1.6 pF on the output lowers the output stage's noise on the line by about 15 %
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* WIRING ESTIMATES
-cwf1 f1 vss 10f
-cwf2 f2 vss 10f
-cwd d vss 10f
-cwtail tail vss 10f
-cwo1 o1 vss 10f
 .ends ramp_buffer_p

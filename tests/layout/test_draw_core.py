@@ -86,3 +86,59 @@ def test_drawn_ladder():
         values = list(wiring.values())
         assert (max(values) - min(values)) / draw_core.LSB_OHM < 0.1
         assert min(values) > 0.05
+
+
+def labels_of(layout, cell):
+    labels = set()
+    for layer in (draw_core.MET1_PIN, draw_core.MET2_PIN, draw_core.MET3_PIN, draw_core.MET4_PIN):
+        for shape in cell.shapes(layout.layer(*layer)).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    return labels
+
+
+def schematic_ports(name):
+    path = Path(__file__).resolve().parents[2] / "spice" / f"{name}.spice"
+    first = path.read_text().splitlines()[0].split()
+    return set(first[2:])
+
+
+@pytest.mark.parametrize("first, second", [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"),
+                                           ("xm7", "xm8"), ("xm9", "xm10")])
+def test_buffer_pairs_share_a_centroid(first, second):
+    for well, devices in draw_core.BUFFER_GROUPS:
+        names = [device[0] for device in devices]
+        if first in names:
+            places = {name: [index for index, other in enumerate(names) if other == name]
+                      for name in (first, second)}
+            assert len(places[first]) == len(places[second]) == 2
+            assert sum(places[first]) == sum(places[second])
+            assert names[min(places[first] + places[second]) - 1] == "dummy"
+            assert names[max(places[first] + places[second]) + 1] == "dummy"
+            return
+    pytest.fail(f"{first} is not drawn")
+
+
+def test_drawn_buffer_ports():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, channel = draw_core.draw_ramp_buffer_p(layout)
+    assert labels_of(layout, cell) == schematic_ports("ramp_buffer_p")
+    assert channel.lengths["o1"] < 100
+
+
+def test_fine_units_pair_across_the_fold():
+    places = [draw_core.fine_unit_place(unit) for unit in range(1, draw_core.FINE_UNITS + 1)]
+    assert sorted(places) == list(range(draw_core.FINE_UNITS))
+    for unit in range(1, draw_core.FINE_UNITS + 1):
+        partner = draw_core.FINE_UNITS + 1 - unit
+        assert abs(draw_core.fine_unit_place(unit) - draw_core.fine_unit_place(partner)) == 1
+
+
+def test_drawn_fine_ladder_ports():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, channel, wiring = draw_core.draw_fine_ladder_n(layout)
+    assert labels_of(layout, cell) == schematic_ports("fine_ladder_n")
+    bodies = cell.shapes(layout.layer(*draw_core.POLY_RES)).size()
+    assert bodies == draw_core.FINE_UNITS + 2

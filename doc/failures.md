@@ -14,81 +14,204 @@ and corner that showed them.
   drew 47 uA. Fix: standard-threshold pMOS in those stages.
 - **Black row after a white one.** The `sampling` bench starts each case from the previous row's
   ramp end. With an 8 uA first stage the black-then-white case (row-to-row step of 1024 LSB)
-  left 8.2 LSB at tt, because the tail alone must pull the top plate back down. Raising the tail
-  to 20 uA gave 1.0 LSB at tt but 245 LSB at ss_hot, where the minimum auto-zero switch, not the
-  tail, limited the current. Switches of 1.5 um gave 0.02 LSB at tt and 2.9 LSB at ss_hot, and
-  switches of 3 um give 0.003 LSB at tt, 0.45 LSB at ss_hot and 0.16 LSB at ff_hot. The hot
-  corners are still above the 0.05 LSB limit and stay on the pending list.
-- **Switch charge moved with the switch size.** The 3 um auto-zero switches spread the
-  comparator's trip point from -0.42 LSB (ss_cold) to +0.85 LSB (ff_hot), and 6 um switches
-  reached -1.7 LSB at ss_cold. Half-size dummies on the complement of az take back most of the
-  charge, giving -0.15 to +0.86 LSB. The rest at ff_hot is about 0.5 LSB of offset and 0.3 LSB
-  of delay, found by repeating the test ramp at half the slope.
+  left 8.2 LSB at tt, because the tail alone must pull the top plate back down. A 20 uA tail
+  gave 1.0 LSB at tt but 245 LSB at ss_hot, where the minimum auto-zero switch, not the tail,
+  limited the current. Switches of 1.5 um gave 2.9 LSB and switches of 3 um 0.45 LSB at ss_hot.
+  With their body on vss, d1 sits at 0.87 V (ss_hot) to 1.37 V (ff_hot), so the body effect
+  nearly turned them off when hot. 8 um switches on vss reached 0.028 to 0.038 LSB but spread
+  the ss_cold offset to a worst sample of 0.60 LSB. Fix: 5 um switches with their body on the
+  tail (a p-well over a deep n-well in layout), 0.038 LSB at ss_hot and under 0.004 LSB
+  elsewhere. Wider pMOS loads (3 and 4 um) raised d1 and gave 0.055 and 0.077 LSB; a flipped
+  first stage (lvt pMOS pair, nMOS diode loads) gave 0.017 LSB but moved the trip point to
+  -3.8 LSB at ff_hot. Neither was kept.
+- **0.6 LSB late at tt after auto-zero.** The new `comparator_offset` bench (slow line, 2 LSB a
+  microsecond) put the trip point 0.61 LSB above the sampled input at tt. Halving either input
+  switch moved it by under 0.01 LSB, and a dummy on the second stage's auto-zero switch moved it
+  to -0.52 LSB. That switch has no partner to cancel its charge. Fix: the switch doubled to
+  0.84 um with a 0.42 um dummy on the complement, and the coupling capacitor into stage 2
+  doubled to 100 fF, which halves the effect of what is left. The stage 1 dummies went to 0.3
+  of their switch, which centres ss_cold. The worst of 16 samples is now 0.36 LSB (tt).
+- **The offset figure moved with the time step.** At the default reltol, `comparator_offset` gave
+  +0.52 LSB at ss_cold with a 1 ns step, -0.24 with 0.1 ns and -0.36 with 0.05 ns. Fix:
+  `reltol=1e-5` in the column benches, where 1 ns and 0.2 ns steps agree within 0.01 LSB.
+- **Sampling error read after release.** The sampling bench read the held charge 0.8 clock after
+  auto-zero release, which added the release step and the comparator's decision at zero input.
+  Fix: it reads at release, the sampling instant.
+- **A kit p-well diode on the tail** (`parasitic__diode_pw2dn`) kept the nodes from settling with
+  auto-zero on, and sampling read 0.39 LSB at ff_hot. A 21 fF estimate stands for that junction.
 
 ## Ramp buffers
 
-- **Loop gain under 70 dB.** A plain folded cascode gave 62 dB at tt, because the fold node's
-  resistance is low with sky130 nfet_01v8 output conductance. L = 2 sinks, an L = 1 cascode
-  mirror and a wider output cascode raised it to 59 to 77 dB at tt, but the worst level is 53 dB
-  at ss_hot and ff_hot. Gain boosting was not tried, since its input would sit at the 0.18 V fold
-  node. The row stays pending.
-- **Slow settling tail.** A pfet_01v8_lvt pair of 300/1 um coupled the pair's drain swing during
-  slewing back into the 24 kohm ladder output, and the loop recovered with about 25 ns, leaving
-  0.16 mV at 150 ns. Halving the gate area (300/0.5 um, and 200/0.5 um for the nMOS pair) gave
-  0.008 mV at the worst corner.
+- **Cascode mirror out of saturation at ss_cold.** In the folded-cascode buffer with standard
+  pMOS cascodes, the cascode gate sat near 0.1 V at ss, -40 C, 1.62 V, the reference sink ran in
+  triode, and the loop gain fell to 53 dB. Fix: lvt cascodes and reference diode (0.63 V), and
+  a second stage, so the output swing no longer lands on the cascodes. `buffer_loop` prints the
+  least VDS above VDSAT of every buffer device at both ramp ends (62.5 mV at ss_cold).
+- **Loop gain at ff_hot with the output at 0.375 V.** With an L = 0.5 pMOS pair the gain was
+  64.7 dB: at 0.25 V of VSD the pair's output conductance turns common-mode into differential
+  signal through the unequal fold-node impedances. L = 1 gave 79 dB but left 25 mV of tail
+  headroom at ss_cold and slowed the settling. Fix: L = 0.65, 73.7 dB.
+- **Fold node flying on the falling return.** In the two-stage pMOS-input buffer the input device
+  took the whole 60 uA tail, which its 40 uA sink could not take. f2 rose until m2 left
+  saturation, and the tail, following the output, pulled the 24 kohm ladder output 30 to 40 mV
+  low through Cgs (0.3 to 0.75 mV at 150 ns). A wider pair (200/0.75) was worse. Fix: about
+  100 um2 of pair and lvt clamp diodes from f2 to f1.
+- **Slow settling tail from a filtered tail gate.** Kicks from the tail and the output source into
+  a 100 kohm gate filter left 0.14 mV of slow tail, where the loop gain is only about 30. Fix:
+  the tail on the unfiltered diode, the output source on a diode and filter of its own.
+- **Output-stage noise.** In a two-stage Miller amplifier the output device and the zero
+  resistor add about the kT/C noise of the 3 pF line (64 uV and 45 uV at tt with a 24 MHz
+  loop). With the folded sinks and the bias mirror, the line noise had been 0.27 LSB at ss_hot.
+  Fix: about 10 MHz of loop bandwidth, 1.6 pF on the output, a separate high-density diode for
+  the output source and source resistors in the nMOS-input buffer's mirror; 0.18 LSB at worst.
+- **nMOS-input buffer slew.** On the falling return the mirror input starved and left 0.6 to
+  5 mV at 150 ns. Fix: fold sources equal to the tail (40 uA), a wider L = 0.5 output pMOS, a
+  larger zero resistor and references on the unfiltered diode.
+- **Start-up with large filtered gates.** With 100 kohm filters the nMOS-input buffers were still
+  2.9 % below their settled current 4 us after the supply ramp. Fix: 50 kohm filters, under
+  0.05 %.
+- **Power.** 200 uA output stages gave 2.93 mW in the power bench. Fix: 150 uA and 110 uA,
+  2.08 mW at tt.
+- **Trials not kept.** A 5T first stage (57 dB at ss_cold), cascode compensation into f2
+  (unstable inner loop with 10 uA cascodes), degenerated pMOS sinks (lower phase margin and ff_hot
+  gain), an lvt output pMOS in the nMOS-input buffer (52 degrees), and 8.2 pF of Miller
+  capacitance (1.6 mV at ss_hot).
 
 ## Ladders
 
-- **Calibration reference too slow.** With 2.25 kohm units the reference reached 16.9 ns into the
-  sampling capacitor, because the switch junctions make the load 0.7 pF, not 0.5 pF. Units of
-  1.4 kohm give 14.4 ns at ss_hot, with the coarse-ladder loading up from 0.044 to 0.071 LSB.
-- **Segment changes disturb the coarse ladder.** The wide outer switches' channel and gate charge
-  kicks the middle coarse taps by up to 90 mV at each segment change, and all four outputs need
-  42 to 44 ns to come back within 0.5 LSB. In the `channel` bench both columns then trip at the
-  segment change before their crossing, because the comparator is still high from the kick when
-  the logic samples it 50 ns later. The codes are 383 for 385 and 511 for 512 at every corner.
-  The buf_2 and inv_2 segment drivers fall in about 2 ns but rise in 6 to 13 ns, so the switches
-  turning off inject their charge well before the ones turning on, and the net kick excites the
-  coarse ladder's slowest response (about 12 ns, set mostly by the pMOS switch gates). Trials on
-  `fine_taps`, settling time in ns:
+- **Segment changes threw every line by 10 to 20 LSB.** The buf_2 and inv_2 segment drivers fall
+  three times faster than they rise, so the charge of the outer switches leaving and arriving at
+  a coarse tap did not cancel. The whole coarse ladder dipped 60 to 75 LSB, rode about 15 LSB
+  high and decayed with about 15 ns, and the buffers kept the tail going through their input
+  gate capacitance. In the 12-column `channel` at tt, inputs 0.5 to 2.5 LSB above the ramp 1
+  segment start at 416 gave 383, and inputs up to 4.5 LSB above the ramp 2 start at 672 gave
+  639. Trials at tt on a scratch deck with the change at n = 160, as the latest time a line is
+  more than 0.5 LSB off and the error at the next sampling edge:
 
-  | Segment drivers | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-  |---|---|---|---|---|---|
-  | buf_2, inv_2 (kept) | 42.9 | 44.2 | 43.4 | 43.7 | 42.4 |
-  | buf_8, inv_8 | 35.6 | | | | |
-  | buf_16, inv_16 | 29.9 | | | | |
-  | one clkbuf_16, one clkinv_16 | 14.0 | 21.4 | 31.7 | 27.1 | 13.3 |
-  | two clkbuf_16, two clkinv_16 | 12.8 | 18.3 | 27.9 | 23.4 | 11.5 |
-  | the same with half-size pMOS dummies | 18.6 | 19.4 | 34.2 | 21.4 | 17.1 |
-  | deep n-well nMOS on their tap, half width | | | 22.8 | 26.7 | |
+  | Variant | Late | Error at edge |
+  |---|---|---|
+  | buf_2, inv_2 (before) | 50 ns | +3.1 LSB |
+  | ideal 0.2 ns segment edges (study) | 32 ns | 0.06 LSB |
+  | the same, sense switch straight to the output, gated by seg and tap0 | 25 ns | 0.06 LSB |
+  | the same, outer switches at half width (study) | 15 ns | 0.15 LSB |
+  | gated sense, buf_4 and inv_8 | 50 ns | 0.52 LSB |
+  | gated sense, clkbuf_4 and clkinv_8 | 34 ns | 0.21 LSB |
+  | clkbuf_4 and clkinv_8 only | 38 ns (ss_hot 50) | 0.20 LSB (ss_hot 0.50) |
+  | clkbuf_4 and clkinv_4 | 29 ns (ss_hot 50) | 0.17 LSB (ss_hot 1.47) |
+  | make-before-break by 2 ns, ideal edges | 46 ns | 0.35 LSB |
+  | break-before-make by 2 ns, ideal edges | 50 ns | 0.82 LSB |
+  | tap open 10 or 25 ns at the change (output floats) | 50 ns | 2.9 LSB |
+  | outer widths tapered by position (12 to 128 um nMOS, 77 to 216 um pMOS) | 40 ns | 0.18 LSB |
+  | pivot at tap 0 with ideal top selects, clkbuf_2 and clkinv_4 | 30 ns (ss_hot 40) | 0.16 LSB (ss_hot 0.24) |
+  | pivot with multiplexer-formed top selects (kept) | 42 ns at n = 160, 50 at n = 288 | 0.27 LSB, 0.65 LSB |
 
-  The ff_hot figure with two clock buffers comes from a hand run of the bench's transient part.
-  With those drivers the channel transient ran past 20 minutes at tt and the bench's DC sweep fell
-  back to gmin stepping, so the generator keeps buf_2 and inv_2 for now. About 30 fC of leftover
-  imbalance (3 % of the switch charge) is enough to miss 20 ns, so the next step is edge timing
-  that holds at every corner together with smaller outer switches.
+  Kept: clock-cell segment drivers and the pivot at tap 0, where the top bus waits one clock on
+  the segment's bottom tap so that each segment change moves one bus. The channel at tt then
+  converts every segment-start input exactly. `fine_boundary_settle` (20 ns) is still missed,
+  at 50 ns (tt) and 58 ns (ss_hot), by the remaining charge of the 128 um and 216 um switches;
+  halving them reached 15 ns with ideal edges, but they are sized for the 0.1 Ru bound at
+  ss_cold. Tapering alone broke the partial cancellation between the nMOS and pMOS ladders.
+  The earlier round's trials (stronger drivers, 11.5 to 27.9 ns, and a channel transient past
+  20 minutes) are the same cause.
+- **The segment-change figure could not see the glitch.** `fine_taps` measured each edge against
+  its own value 26 and 46 ns later, so no figure could exceed those windows. Fix: a 200 ns
+  window for every edge of both ladder types, the reference from its settled end, and the
+  generator with its buffers, lines, cal_ref and a test column as the load.
+- **The static tap sweep through the generator fell back to gmin stepping,** 5 to 18 s a level,
+  whatever reltol, itl2, abstol, gminsteps or KLU. The static rows now run on a buffer-free copy
+  of the ladders with cal_ref and the select logic, at taps 0, 1, 2, 16, 30 and 31 of every
+  segment (the outer steps and the most loaded tap) with reltol 1e-6, where reltol 1e-3 had left
+  0.1 to 0.3 LSB of numerical scatter.
+- **Calibration reference too slow.** With 2.25 kohm units cal_ref reached 16.9 ns into a
+  sampling capacitor drawn in the bench. Units of 1.4 kohm gave 14.4 ns there, but 18 to 20 ns
+  through the real test column at ss_hot (its 2 um and 4 um input switch, its comparator on
+  auto-zero and its drivers); the bench's own switch had been twice the real one. Three column
+  changes reached 17.3 to 18.3 ns, and with an ideal source in place of the comparator the
+  floor was 14.6 ns. Fix: string units of 685 ohm (w = 2.85), 13.0 ns at ss_hot, with the
+  coarse-tap loading up from 0.07 to 0.14 LSB.
+- **Coarse ladder mismatch over budget.** With four 5.73 x 7.6 um units a segment (174 um2) and
+  the fine ladders and cal_ref on it, `coarse_mismatch` gave 3 sigma of 0.51 to 0.54 LSB at the
+  mid-ladder tap over the five corners against 0.5 LSB. The plan's 130 um2 was optimistic.
+  Fix: eight 5.73 x 16.8 um units (770 um2) in two stacked common-centroid blocks, 0.31 LSB at
+  tt.
+
+## Layout
+
+- **Wire estimates broke LVS.** The schematic's 8 fF tap capacitors on the coarse ladder are ideal
+  elements, so LVS refused the schematic. They were removed once the extraction supplied the tap
+  capacitance (40 to 86 fF a tap).
+- **False 0.3 LSB of ladder INL.** At ngspice's default reltol the first point of the
+  `coarse_taps` sweep left t33 0.30 LSB off the end-point line, against 0.0001 LSB at the later
+  points: one LSB is 0.78 mV, inside the default tolerance on a 1 V node. The bench runs at
+  `reltol=1e-7 vntol=1e-10`.
+- **Tap links joined across the array halves.** The first drawing linked every pair of adjacent
+  same-tap heads in a row, which also joined the t1 heads of the two halves at the centre
+  columns. Links are now paired within each half, and only t0 and t34 cross the centre.
+- **t0 stack over budget at the high variant.** A 3.4 um via stack gave a wiring spread of
+  0.139 LSB with the kit's high contact values; an 8 x 3.6 um stack gives 0.060 LSB.
+- **Coarse taps loaded past 0.1 LSB.** The fine ladders and cal_ref move the worst coarse tap
+  about 0.14 LSB (0.07 LSB each at first), while the unloaded ladder gives 0.0001 LSB. The
+  ladder's own configuration therefore judges the ladder power, and the tap figure is printed.
+- **Open 0.35 um resistor heads.** The first ramp_buffer_p drawing matched 27 res_high_po in the
+  layout against 6 in the schematic, because `resistor_unit` counted the contact slots of a
+  0.35 um unit as int(0.54 / 0.54), which rounds down to 0 in floating point and left those
+  heads without licon or mcon. Fix: a small tolerance in the slot count.
+- **Latch-up distance in the buffer's input pair.** With 15 um fingers the top of the pair's
+  p-diff was more than 15 um from its n-tap, and Magic reported 28 LU.3 errors. Fix: 7.5 um
+  fingers, twenty a device in two halves of ten.
+- **Wire loads above the estimates.** The extracted ramp_buffer_p has 75 to 78 fF on the fold
+  nodes and 214 fF on the tail against 10 fF estimates, and the fine ladder's buses 353 and
+  389 fF against 20 and 22 fF. The buffer keeps 71.6 degrees of phase margin or more.
+- **Tap-switch risers met the ladder drops** at the tap switches' own 3.75 um pitch. Fix: one tap
+  switch in the gap beside each ladder column.
+- **The saturation figure read device names.** `buffer_loop` took VDS and VDSAT from `@m`
+  parameters, which an extracted netlist renumbers (and Magic may swap drain and source). Fix:
+  the deck prints `show m : id vds vdsat`, and `scripts/saturation.py` takes the least
+  |VDS| - VDSAT over the devices that carry at least 0.1 uA (60.8 mV extracted against 62.5 mV
+  on the schematic at ss_cold).
 
 ## Generator noise and offset
 
-- **Line noise over budget.** `line_noise` gives 0.21 to 0.27 LSB rms against 0.2. At ramp 1,
-  n = 304, tt, the folded sinks of `ramp_buffer_p` give 78 and 76 uV of the 176 uV total, the
-  bias mirror and diode 49 and 40 uV, the input pair 38 and 26 uV. Not fixed yet. The sinks
-  have no headroom for degeneration at the 0.18 V fold node, so the next step is a filtered bias
-  gate and a lower sink gm.
-- **Uncalibrated ramp offset under mismatch.** `ramp_offset` at tt over 16 samples gives 1.3
-  to 6.9 LSB against the 2 LSB stretch goal, with each ramp's error almost the same at n = 48
-  and n = 304. The buffer pair offset dominates (ramp 1 at 2.6 LSB sigma). Calibration covers up
-  to 15 LSB.
+- **Uncalibrated ramp offset under mismatch.** `ramp_offset` at tt over 16 samples gives 1.4 to
+  6.7 LSB against the 2 LSB stretch goal, each ramp about 2 LSB sigma, with each ramp's error
+  almost the same at n = 48 and n = 304. The input pairs dominate (97.5 and 100 um2 of gate,
+  about 1.1 mV sigma a device). Calibration covers up to 15 LSB a ramp, and the worst ramp
+  stays within 6.5 LSB of its level.
+- **One attempt at 2 LSB before calibration.** All four pairs were made 480/2 um (960 um2 a
+  device, ten times the area, 7700 um2 of gate in all, with the same currents and so no added
+  power). The worst offset fell only to 3.57 LSB, because the mirrors and sinks now show, and
+  the settling after the 0.25 V return failed by far: 18 mV at tt, 26 mV at ss_cold and 80 mV at
+  ss_hot against 0.2 mV, since the 24 kohm ladder output must charge ten times the gate
+  capacitance. The loop gain fell to 65.5 dB at ss_cold. Reaching 2 LSB would need the fine
+  ladders' output resistance cut about tenfold, which their loading ratio on the coarse ladder
+  does not allow, so the row stays a printed stretch figure.
 
-## Benches and tools
+## Column logic and benches
 
+- **The comparator reached several flops.** The decision flops, the select flops and the stored
+  level each sampled the comparator through their own logic, so an edge inside the aperture of
+  a decision edge could leave the decision and the select disagreeing. Fix: one flip-flop a
+  column samples the comparator, and every decision, select and stored level follows it one
+  clock later. Switches that leave their target open on a falling edge and the next ones close
+  on the following rising edge. `make test-sample-flop` synthesises the column logic and checks
+  that the comparator loads exactly one flip-flop; the old logic loads two gates there.
+- **The flag followed the raw code.** A corrected code could clip without the flag, and a flagged
+  raw code could come back in range. Fix: the flag is set when an output clips, when the column
+  never trips, and when it trips at the first sample of ramps 1 to 3.
+- **One dac_bridge with 236 outputs stopped ngspice 45** with `realloc: can't allocate
+  -2147483648 bytes` (200 outputs failed, 190 passed). The decks split the controller's outputs
+  over two bridges.
+- **False unknowns in Icarus.** `$isunknown` of a variable bit-select reported unknown bits that
+  were 0 or 1, and a packed two-dimensional array in an event control crashed vvp
+  (`PV_get_value: value type 12`). The testbenches copy each bit into a variable first and
+  watch flat vectors.
 - **A wide d_cosim port hangs ngspice.** The Icarus shim handles at most 32 bits a port, and a
-  40-bit output port hung ngspice 45. The wrapper has three output vectors of at most 32 bits.
+  40-bit output port hung ngspice 45. The wrapper's outputs are vectors of at most 32 bits.
 - **`alter` of a DC level left the operating point unchanged** in `buffer_loop`, so both levels
   gave the same result. `alterparam` with `reset` is used instead.
 - **Vectors vanish across `reset`.** In a `.control` loop, vectors made after an analysis go with
-  its plot. The sampling and ladder benches create their loop vectors in the `const` plot first.
-- **The power bench took 18 minutes at tt.** The maximum step follows the printed step, so
-  `tran 0.5n` forced half-nanosecond steps. `tran 5n` gives the same average to six digits.
-- **The channel transient took over 20 minutes at tt.** Device evaluation dominated (42 of 63 s
-  for 1 us). KLU cut the analysis time by about 45 %.
+  its plot. The benches create their loop vectors in the `const` plot first.
+- **The power bench took 18 minutes at tt** with `tran 0.5n`, because the maximum step follows the
+  printed step. `tran 5n` gives the same average to six digits.
+- **The channel transient took over 20 minutes at tt** with two columns, 42 of 63 s for 1 us in
+  device evaluation. KLU cut the analysis time by about 45 %.

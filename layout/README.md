@@ -1,9 +1,10 @@
 # Drawn core cells
 
-`draw_core.py` draws the core cells with klayout.db into `build/layout/` (`make layout`). The
-kit's KLayout PCells are not used, so every layer of a res_high_po unit is drawn by the script.
-The GDS stays out of git. `plot_layout.py` renders a cell with the kit's layer colours, and
-`make layout` writes `doc/layout_coarse_ladder.png` with it.
+`draw_core.py` draws the core cells with klayout.db into `build/layout/` (`make layout`):
+`coarse_ladder`, `ramp_buffer_p` and `fine_ladder_n`. The kit's KLayout PCells are not used, so
+every layer of a res_high_po unit, a MOSFET and a MIM unit is drawn by the script. The GDS stays
+out of git. `plot_layout.py` renders a cell with the kit's layer colours, and `make layout`
+writes `doc/layout_CELL.png` for each cell.
 
 ## Coarse ladder
 
@@ -79,3 +80,112 @@ mid-ladder tap is 0.31 LSB at tt with this drawing, where four units of 174 um2 
 A planted fault (`tests/faults/coarse_dummy_plate.patch`) lets the left dummy plates reach one
 column too far, which shorts the first ladder column to vss, and the configuration's LVS must
 fail on it.
+
+## Ramp buffer, p input
+
+![ramp_buffer_p as drawn](../doc/layout_ramp_buffer_p.png)
+
+The 24 transistors stand in one row, each with its own tie below its source bar (p+ for nMOS,
+n+ in the n-well for pMOS). Gates are contacted on a poly bar above the fingers, sources meet on
+a met1 bar below and drains on a met2 bar across the middle. From left to right the row holds:
+
+- the input pair in an n-well of its own on tail, each device split into two halves of ten
+  7.5 um fingers and placed ABBA between dummies,
+- the folded sinks (ABBA), the clamp diodes, the fold cascodes (ABBA) and the output device,
+  with dummies at the ends of each matched array,
+- xrz beside the output device, so that o1 stays short,
+- the vdd n-well: xmpc, the lvt mirror cascodes (ABBA), the mirror (ABBA), the output source
+  with its diode, the tail source and the bias mirrors,
+- the sinks' bias mirror (xmnp, xmnb, xmnq) between dummies.
+
+Dummies have gate, source and drain on their rail, so LVS drops them. Above the row a channel
+holds one met3 track a net, fed by straight met2 risers. The tracks of the high-impedance nets
+(f1, f2, o1, d, x1, x2) are nearest the devices. The MIM capacitors sit above the channel as
+20 um and 28 um units of cap_mim_m3_1, the four Miller units over xrz. Each unit has its met3
+bottom plate reaching 2.2 um below the top plate for its via2, and its met4 top plate reaching
+down to a met3 pad clear of the bottom plate. The 56 um Miller capacitor of the schematic is
+drawn as four 28 um units, which LVS merges. The gate-filter resistors stand beside the
+capacitors as chains of 12.5 um units (0.35 um wide) or 15 and 11.25 um units (0.69 um wide),
+each end dropping to its track from the side of the chain.
+
+| Port | Layer | Place |
+|---|---|---|
+| in, out, ibias, vdd, vss | met3 | left end of the net's track |
+
+The extraction replaces the schematic's wiring estimates, which were taken out of
+`spice/ramp_buffer_p.spice`. It gives 78 and 75 fF on f1 and f2, 52 fF on d, 42 fF on o1 and
+214 fF on tail, against 10 fF each in the estimates. The cell is 36052 um2.
+
+`signoff run signoff/ramp_buffer_p.toml` gives zero DRC errors, a unique LVS match and the
+phase margin below. Its bench `buffer_cell` drives the extracted buffer from 24 kohm of
+res_high_po, loads it with its 3 pF line, biases it from the bias cell, and reads the loop gain from
+the closed-loop response at the bottom of the lower ramp (0.375 V) and the top of the upper
+one (0.824 V). It also prints the least saturation margin through `scripts/saturation.py`,
+which reads ngspice's `show m : id vds vdsat` table. Extracted devices are renumbered and may
+have drain and source swapped, so VDS is taken by magnitude and devices under 0.1 uA (the
+dummies and the idle clamp diodes) are left out.
+
+| Corner | Phase margin (deg) | Unity gain (MHz) | Loop gain (dB) | Saturation margin (mV) |
+|---|---|---|---|---|
+| tt | 78.0 | 9.6 | 114.8 | 130.2 |
+| ss_cold | 73.7 | 11.7 | 79.4 | 60.8 |
+| ss_hot | 79.7 | 7.8 | 97.9 | 144.0 |
+| ff_cold | 86.0 | 10.3 | 101.2 | 180.5 |
+| ff_hot | 72.0 | 9.4 | 72.2 | 92.4 |
+
+The row is the phase margin, at least 55 deg. The converter's `buffer_loop` takes the loop gain
+and the margins with all four buffers.
+
+## Fine ladder, n switches
+
+![fine_ladder_n as drawn](../doc/layout_fine_ladder_n.png)
+
+The outer switches stand in pairs, the bottom-bus and the top-bus switch of each coarse tap
+side by side with their sources on one met1 bar, which is the c port. Each is 128 um in 16
+fingers of 8 um, so that no n-diff is more than 15 um from its tie. Its drain bar rises to its
+bus as one 3 um met2 strap with via arrays at the bus. The ties of the whole row share one met1
+rail on vss.
+
+The 32 ladder units (1.41 um res_high_po, 7 um inner and 6.73 um outer) stand in one row
+between two dummies on vss. Units k and 33 - k stand side by side, so the string runs out
+along the even columns and back along the odd ones, and every pair has its centroid at its own
+column. Each head drops in met2 straight to its node's track, the bottom head from the left
+half of the unit and the top head from the right half. The tap switches (2/0.15 um) stand in
+the gaps between the ladder columns, in the order of their nodes, with their risers in the gap.
+The channel holds out, f1 to f31, vss and the two 3 um buses nb and nt, next to the ladder.
+
+The buses carry the ladder current, so `draw_core.py` prints the wiring resistance from each
+outer switch's drain bar to its outer unit's head: the bar, the riser, via arrays, the bus and
+the short wide drop. It is 5.3 to 9.9 ohm with the typical values of Magic's tech file and 8.8
+to 14.2 ohm with the high ones, at most 0.0075 of a unit, and the script exits with an error
+above 0.01. `tests/layout/test_draw_core.py` also checks the fold of the units, the ABBA order
+of the buffer's matched pairs between dummies, and that every port of both schematics is
+labelled.
+
+| Port | Layer | Place |
+|---|---|---|
+| c0 to c10 | met1 | source bar of the pair's left switch |
+| seg0 to seg9, top0 to top10, tap0 to tap31 | met1 | gate bar of the switch |
+| out | met3 | left end of its track |
+| vss | met1 | substrate rail |
+
+The extraction gives 353 and 389 fF on nb and nt, against estimates of 20 and 22 fF, 73 fF on
+out and 13 to 18 fF on each f node. The cell is 28892 um2.
+
+The schematic in `spice/fine_ladder_n.spice` still holds its wiring estimates, which LVS
+refuses as ideal elements. With them taken out, the drawing gives zero DRC errors and a unique
+LVS match. The bench `fine_cell` holds the extracted ladder between coarse taps 8 to 18 of
+ideal sources through 1 ohm each, selects the lowest and the highest segment, reads every tap
+through the output with the buffer's gate as load, and prints the worst tap error against the
+ideal division of the segment. Its row is at most 0.1 LSB.
+
+| Corner | Worst tap error (LSB) |
+|---|---|
+| tt | 0.026 |
+| ss_cold | 0.065 |
+| ss_hot | 0.024 |
+| ff_cold | 0.028 |
+| ff_hot | 0.027 |
+
+The worst tap is tap 30 of the highest segment at ss_cold, where the schematic gives
+0.055 LSB.
