@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of the plan added two cases
-later. Each row gives the failing case as it was found, its severity, what the design does about
-it, and the bench or test that covers it. A row whose bench does not yet meet its limit is listed
-in ``signoff/pending`` with its figure.
+later (R1 to S2). The first whole channel was then reviewed by reading its netlists, benches,
+logic and waveforms and by running it at more inputs (C1 to C10), and the row sequence, the ladder
+segment change and the two-stage buffers that came out of that were reviewed again from the
+specification and a description of the changed sequence alone (V1 and V2). Each row gives the
+failing case as it was found, its severity, what the design does about it, and the bench or test
+that covers it. A row whose bench does not yet meet its limit is listed in ``signoff/pending``
+with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +112,123 @@ in ``signoff/pending`` with its figure.
      - The three integer corrections are to be chosen together, each within 0.75 LSB of its
        fractional value and each seam within 0.75 LSB, and the 10-bit DNL checked.
      - not built yet (calibration logic and model)
+   * - C1
+     - Every segment change threw the ramp lines by 10 to 20 LSB for about two clocks: line 1 at
+       the change to n = 160 dipped to L = 397 and overshot to L = 426 at tt, coarse tap T13 dipped
+       75 LSB, and inputs 0.5 to 3.5 LSB above a segment start all returned the same code, 2 to 5
+       codes low.
+     - serious
+     - The segment drivers are clock cells whose edges match, so the charge of the outer switches
+       turning off and on cancels at each coarse tap. The top bus of each fine ladder has its own
+       select, top(k) = tap0 ? seg(k) : seg(k - 1), so at tap 0 both buses sit on the same coarse
+       tap and a segment change moves one bus a clock; tap 0 is read at the top end of the ladder
+       and the sense switches are gone. The line still needs 50 ns (tt) to 58 ns (ss_hot) to come
+       within 0.5 LSB, against the 20 ns row; the trials are in ``doc/failures.md``.
+     - ``channel`` (inputs 0.5, 2.5 and 4.5 LSB above segment starts of an nMOS and a pMOS
+       ladder ramp), ``fine_taps`` row ``fine_boundary_settle`` (pending)
+   * - C2
+     - ``fine_taps`` read each segment change against its own value 26 and 46 ns later, so the
+       figure could never exceed those windows, and it loaded the ladders with 40 fF.
+     - serious
+     - Every segment change of both ladder types has its own 200 ns window against its settled
+       end, with the whole generator (buffers, 3 pF lines, cal_ref, bias) and a test column as
+       load, and the worst edge is named.
+     - ``fine_taps`` at every corner
+   * - C3
+     - The channel's inputs sat 1.5 and 0.5 LSB above a segment start, where the glitch could not
+       show.
+     - serious
+     - The channel converts eleven pixel inputs and the test column in one run: 0.5, 2.5 and
+       4.5 LSB above a segment start on ramp 1 (nMOS ladder) and ramp 2 (pMOS ladder), a
+       quarter, a half and three quarters of a code mid-segment on ramps 0, 2 and 3, the two
+       earlier inputs, and cal_ref's row level on the test column, each from a previous row's
+       ramp end. The locked rows judge the worst column. At tt the segment-start inputs convert
+       exactly, and the half and three-quarter inputs on ramps 2 and 3 convert one code late.
+       Budget of the 2 LSB at tt: comparator residual offset about 0.15 LSB (0.36 LSB worst
+       sample), ramp level errors from buffer offset and ladder loading within 0.3 LSB, the line
+       within 0.27 to 0.65 LSB of its level at the first sampling edge after a segment change,
+       and the comparator's delay at small overdrive (it rose 77 ns after a step that left
+       0.4 LSB of overdrive, 29 ns with 1 LSB), which costs one code where the crossing lies in
+       the upper half of a code.
+     - ``channel`` rows ``channel_code_typical`` and ``channel_code``
+   * - C4
+     - cal_ref and the test column were in no bench that holds the ladder or the lines.
+     - minor
+     - ``ramp_generator`` holds cal_ref, and ``channel``, ``fine_taps``, ``ramp_offset``,
+       ``coarse_mismatch``, ``line_noise`` and ``power`` hold it with a test column on the four
+       lines, in the state of a normal row (overlap 0, step 4).
+     - those benches
+   * - C5
+     - The comparator fed the decision flop, the select flops and the store enable by separate
+       paths, so an edge in a decision's aperture could leave the decision at 1 and the select at
+       line 1, converting L = 544 on ramp 3 as 735 with no flag.
+     - serious
+     - One flip-flop a column samples the comparator, and every decision, select and stored level
+       follows it one clock later; the stored n is the level of the sampled clock, so the code
+       stays 256i - 33 + n. Switches that leave their target open on a falling edge and the next
+       close on the following rising edge. The changed sequence was reviewed (V1, V2).
+     - ``tb_aperture`` (comparator edges from 2 ns before to 2 ns after each decision edge),
+       ``make test-sample-flop`` (the synthesised column logic loads the comparator with exactly
+       one flip-flop), ``tb_mrss_ctrl``, ``cosim_smoke``
+   * - C6
+     - The flag followed the raw code: L = 1050.5 with a -10 LSB correction on ramp 3 came back
+       right with the flag, L = 1060.5 with +10 LSB clipped to 1023 without it, and a column that
+       tripped at the first sample of ramps 1 to 3 was not flagged.
+     - serious
+     - The flag is set when the corrected or the 10-bit output clips, when the column never
+       trips, and when it trips at the first sample of ramps 1 to 3.
+     - ``tb_mrss_ctrl`` with corrections of plus and minus 10 LSB on every ramp and decision
+       offsets of 40 LSB
+   * - C7
+     - ``ramp_buffer_p``'s cascode mirror left saturation at ss_cold (cascode gate at 0.07 V, the
+       reference branch at 7.9 uA in triode), the loop gain stayed at 53 dB, and both density
+       comments were wrong by two.
+     - serious
+     - Both buffers are two-stage (folded cascode, common-source output, Miller compensation),
+       with lvt cascodes in the pMOS-input buffer's mirror. Every device keeps at least 60.8 mV
+       above VDSAT (ss_cold, extracted), the loop gain is at least 72.2 dB, and the comments give
+       the real densities.
+     - ``buffer_loop`` rows ``buffer_saturation`` and ``buffer_loop_gain``, ``buffer_step``
+   * - C8
+     - ``cal_settle_tau`` was measured on a test column drawn in the bench, with twice the real
+       sampling switch and its capacitor to ground.
+     - minor
+     - ``cal_levels`` drives the real column on cal_ref's output with the controller's first
+       clocks. That read 18 to 20 ns at ss_hot, so cal_ref's string units went from 1.4 kohm to
+       685 ohm (13.0 ns at ss_hot, coarse-tap loading 0.14 LSB).
+     - ``cal_levels`` row ``cal_settle_tau``
+   * - C9
+     - The generator and column netlists were written by a script.
+     - minor
+     - ``ramp_generator.spice`` (with cal_ref and its drivers) and ``column.spice`` are written by
+       hand, and the script is gone.
+     - every bench that includes them
+   * - C10
+     - The start-up bench turned the reference current on before the supply, ``make test-cosim``
+       checked only two codes, ``make test-rtl`` accepted a run with no passed case, and the
+       pending list and the README gave different figures.
+     - minor
+     - The reference comes from the ramping supply and every current is checked against its
+       design value; no block is self-biased, every current mirrors the bench reference.
+       ``test-cosim`` also checks valid, the flags, ten idle columns and the order of every
+       ladder, cal_ref and select line; ``test-rtl`` needs at least one passed case.
+     - ``startup`` rows ``bias_startup`` and ``bias_design_current``, ``make test``
+   * - V1
+     - At ss_hot the line is still more than 0.5 LSB off its level at the sampling edge after
+       n = 32j and 32j + 1, because each bus step starts a full LSB short and settles at the
+       ladder's slowest mode; estimated 0.75 LSB, a DNL of about -0.7 LSB at nine codes a ramp,
+       among them every ramp boundary.
+     - minor
+     - Not fixed: halving the fine ladder's slowest time constant (lower unit resistance or less
+       bus capacitance) is the next step. The row ``fine_boundary_settle`` stays pending, and the
+       model will carry the error at n = 32j and 32j + 1.
+     - ``fine_taps`` (pending), ``channel``
+   * - V2
+     - The controller never runs the calibration: cal_ref's selects are constant, the test column
+       chooses its own ramp, and the corrections are a bare input, so overlaps 1 and 2 are never
+       presented and a level is never converted on both ramps.
+     - serious
+     - Not built yet: the calibration logic (a force on the test column's decisions, a row counter
+       over 3 overlaps, 8 steps and 2 ramps, the sums and the cumulative corrections) comes with
+       the model.
+     - ``signoff/pending`` (calibration_logic)
