@@ -95,14 +95,14 @@ logic-figures: $(BUILD)/rtl/tb_reset.vvp
 
 # BENCHES
 # One bench at one corner, for example: make buffer_step CORNER=ss_cold
-$(BENCHES): tools cosim
+$(BENCHES): tools cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/signoff/$@-$(CORNER)
 
 # The whole-channel conversion of eleven pixel inputs and the test column. signoff sim exits
 # non-zero while any row of the bench is open, so the codes decoded from the run decide the
 # outcome: no codes, no success.
 CHANNEL_RUN := $(BUILD)/signoff/channel-$(CORNER)/spec/channel/$(CORNER)
-channel: tools cosim
+channel: tools cosim layout
 	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/signoff/channel-$(CORNER) || true
 	@echo "Codes at $(CORNER):"
 	@grep -E '^(code|ideal|over)[0-9]+ = |^code_error_lsb = ' $(CHANNEL_RUN)/post.log
