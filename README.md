@@ -54,9 +54,9 @@ than 25 % are marked.
 | power | power.power_mw | at most 2.7 mW at tt | 2.09 mW | 23 % (under 25 %) | extracted | yes |
 | ramp_offset_uncalibrated (stretch) | ramp_offset.offset_spread_lsb | at most 2 LSB, 16 samples at tt | 7.65 LSB | | extracted | no |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | RTL | yes |
-| fine_tap_error | fine_taps.tap_error_lsb | at most 0.5 LSB | 0.182 LSB at tt (1) | 64 % | extracted | yes at tt |
-| fine_switch_ratio | fine_taps.switch_ratio | at most 0.1 | 0.039 at tt (1) | 61 % | extracted | yes at tt |
-| fine_boundary_settle | fine_taps.boundary_settle_ns | at most 20 ns | 45 ns at tt, 58 ns at ss_hot (1) | | extracted | no |
+| fine_tap_error | fine_taps.tap_error_lsb | at most 0.5 LSB | 0.182 LSB (tt) (1) | 64 % | extracted | yes at tt, ss_hot, ff_cold |
+| fine_switch_ratio | fine_taps.switch_ratio | at most 0.1 | 0.039 (tt) (1) | 61 % | extracted | yes at tt, ss_hot, ff_cold |
+| fine_boundary_settle | fine_taps.boundary_settle_ns | at most 20 ns | 61 ns (ff_cold) (1) | | extracted | no |
 | cal_level_error | cal_levels.level_error_lsb | at most 0.0625 LSB | 0.0092 LSB (ss_hot) | 85 % | extracted | yes |
 | cal_settle_tau | cal_levels.settle_tau_ns | at most 15 ns | 13.0 ns (ss_hot) | 13 % (under 25 %) | extracted | yes |
 | sampling_settle | sampling.settle_error_lsb | at most 0.05 LSB | 0.038 LSB (ss_hot) | 23 % (under 25 %) | schematic | yes |
@@ -90,10 +90,9 @@ ramp_buffer_p, kept as the row buffer_settling_crossing), buffer_loop 70.9 deg, 
 16 samples, coarse_taps 0.186 mW, fine_cell 0.024 LSB and buffer_cell 71.2 deg. channel, fine_taps
 and power were not run at the crossing.
 
-(1) tt from the clean-clone run, whose fine_taps at the other corners had not finished when these
-notes were written (the bench takes about 28 minutes alone and over 45 beside the rest of a run);
-58 ns at ss_hot from `signoff sim signoff/mrss_adc.toml fine_taps --corner ss_hot` while the
-ladders were designed.
+(1) tt, ss_hot and ff_cold from the clean-clone run, whose fine_taps at ss_cold and ff_hot had not
+finished when these notes were written (the bench takes about 28 minutes alone and 45 to 60
+beside the rest of a run).
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
 
