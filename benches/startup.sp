@@ -149,10 +149,10 @@ let bias_error_pct = vecmax(settled)
 echo "against settled, % (p0 p1 n2 n3 bias comparator ib0 ib1 ib2 ib3): $&d0 $&d1 $&d2 $&d3 $&db $&dc $&dg0 $&dg1 $&dg2 $&dg3"
 
 * AGAINST THE DESIGN VALUES
-* ramp_buffer_p 280 uA, ramp_buffer_n 230 uA, bias cell 50 uA with the reference, 10 uA at
+* ramp_buffer_p 300 uA, ramp_buffer_n 230 uA, bias cell 50 uA with the reference, 10 uA at
 * each buffer bias pin and 1 uA per um of comparator device
-let e0 = 100*abs(abs(run0)-280u)/280u
-let e1 = 100*abs(abs(run1)-280u)/280u
+let e0 = 100*abs(abs(run0)-300u)/300u
+let e1 = 100*abs(abs(run1)-300u)/300u
 let e2 = 100*abs(abs(run2)-230u)/230u
 let e3 = 100*abs(abs(run3)-230u)/230u
 let eb = 100*abs(abs(runb)-50u)/50u

@@ -56,8 +56,8 @@ with its figure.
      - Five corners cross the transistors with the passives (tt, ss_cold, ss_hot, ff_cold,
        ff_hot).
      - every bench runs at the five corners of the configuration; the ff, 105 C, 1.62 V
-       crossing was run once outside CI on the buffer, calibration reference, sampling and
-       start-up benches, and not yet on the ladder, power and channel benches
+       crossing was run once outside CI on every bench, and its buffer settling case is the
+       row ``buffer_settling_crossing``
    * - R6
      - Eight conversions a ramp leave 0.2 LSB rms in each offset estimate, and a fixed seed
        fails the calibrated row with a probability near 90 %.

@@ -375,19 +375,19 @@ BUFFER_GROUPS = [
         ("dummy", "p", "lvt", 7.5, 0.65, 1, "tail"),
     ]),
     ("substrate", [
-        ("dummy", "n", "svt", 12.0, 4.0, 1, "vss"),
-        ("xm3", "n", "svt", 12.0, 4.0, 2, "f1", "ng", "vss", "vss"),
-        ("xm4", "n", "svt", 12.0, 4.0, 2, "f2", "ng", "vss", "vss"),
-        ("xm4", "n", "svt", 12.0, 4.0, 2, "f2", "ng", "vss", "vss"),
-        ("xm3", "n", "svt", 12.0, 4.0, 2, "f1", "ng", "vss", "vss"),
-        ("dummy", "n", "svt", 12.0, 4.0, 1, "vss"),
+        ("dummy", "n", "svt", 10.0, 4.0, 1, "vss"),
+        ("xm3", "n", "svt", 10.0, 4.0, 3, "f1", "ng", "vss", "vss"),
+        ("xm4", "n", "svt", 10.0, 4.0, 3, "f2", "ng", "vss", "vss"),
+        ("xm4", "n", "svt", 10.0, 4.0, 3, "f2", "ng", "vss", "vss"),
+        ("xm3", "n", "svt", 10.0, 4.0, 3, "f1", "ng", "vss", "vss"),
+        ("dummy", "n", "svt", 10.0, 4.0, 1, "vss"),
         ("xmk1", "n", "lvt", 5.0, 0.5, 2, "f2", "f2", "f1", "vss"),
         ("xmk2", "n", "lvt", 5.0, 0.5, 2, "f1", "f1", "f2", "vss"),
         ("dummy", "n", "svt", 5.0, 1.0, 1, "vss"),
-        ("xm5", "n", "svt", 5.0, 1.0, 2, "d", "nc", "f1", "vss"),
-        ("xm6", "n", "svt", 5.0, 1.0, 2, "o1", "nc", "f2", "vss"),
-        ("xm6", "n", "svt", 5.0, 1.0, 2, "o1", "nc", "f2", "vss"),
-        ("xm5", "n", "svt", 5.0, 1.0, 2, "d", "nc", "f1", "vss"),
+        ("xm5", "n", "svt", 5.0, 1.0, 4, "d", "nc", "f1", "vss"),
+        ("xm6", "n", "svt", 5.0, 1.0, 4, "o1", "nc", "f2", "vss"),
+        ("xm6", "n", "svt", 5.0, 1.0, 4, "o1", "nc", "f2", "vss"),
+        ("xm5", "n", "svt", 5.0, 1.0, 4, "d", "nc", "f1", "vss"),
         ("dummy", "n", "svt", 5.0, 1.0, 1, "vss"),
         ("xmo", "n", "svt", 8.0, 1.0, 8, "out", "o1", "vss", "vss"),
     ]),
@@ -397,16 +397,16 @@ BUFFER_GROUPS = [
     ("vdd", [
         ("xmpc", "p", "lvt", 8.0, 1.0, 2, "pc", "pc", "sp", "vdd"),
         ("dummy", "p", "lvt", 8.0, 1.0, 1, "vdd"),
-        ("xm7", "p", "lvt", 8.0, 1.0, 1, "d", "pc", "x1", "vdd"),
-        ("xm8", "p", "lvt", 8.0, 1.0, 1, "o1", "pc", "x2", "vdd"),
-        ("xm8", "p", "lvt", 8.0, 1.0, 1, "o1", "pc", "x2", "vdd"),
-        ("xm7", "p", "lvt", 8.0, 1.0, 1, "d", "pc", "x1", "vdd"),
+        ("xm7", "p", "lvt", 8.0, 1.0, 2, "d", "pc", "x1", "vdd"),
+        ("xm8", "p", "lvt", 8.0, 1.0, 2, "o1", "pc", "x2", "vdd"),
+        ("xm8", "p", "lvt", 8.0, 1.0, 2, "o1", "pc", "x2", "vdd"),
+        ("xm7", "p", "lvt", 8.0, 1.0, 2, "d", "pc", "x1", "vdd"),
         ("dummy", "p", "lvt", 8.0, 1.0, 1, "vdd"),
         ("dummy", "p", "svt", 8.0, 1.0, 1, "vdd"),
-        ("xm9", "p", "svt", 8.0, 1.0, 2, "x1", "d", "vdd", "vdd"),
-        ("xm10", "p", "svt", 8.0, 1.0, 2, "x2", "d", "vdd", "vdd"),
-        ("xm10", "p", "svt", 8.0, 1.0, 2, "x2", "d", "vdd", "vdd"),
-        ("xm9", "p", "svt", 8.0, 1.0, 2, "x1", "d", "vdd", "vdd"),
+        ("xm9", "p", "svt", 8.0, 1.0, 4, "x1", "d", "vdd", "vdd"),
+        ("xm10", "p", "svt", 8.0, 1.0, 4, "x2", "d", "vdd", "vdd"),
+        ("xm10", "p", "svt", 8.0, 1.0, 4, "x2", "d", "vdd", "vdd"),
+        ("xm9", "p", "svt", 8.0, 1.0, 4, "x1", "d", "vdd", "vdd"),
         ("dummy", "p", "svt", 8.0, 1.0, 1, "vdd"),
         ("xmos", "p", "svt", 8.0, 2.0, 16, "out", "pg2", "vdd", "vdd"),
         ("xmpd", "p", "svt", 4.0, 2.0, 2, "pd", "pd", "vdd", "vdd"),
@@ -518,17 +518,23 @@ def draw_ramp_buffer_p(layout):
 
     # GATE FILTERS
     # beside the capacitors, each end dropping to its track from the chain's side
-    x += 2.0
+    # each chain starts 3 um clear of the metal of the one before, its left reach included
+    clear = x + 2.0
     for name, width, length, count, first, last in dict(BUFFER_GROUPS)["filters"]:
-        right_edge = x + count * (width + 1.2) - 1.2
         tracks = (channel.track[first], channel.track[last])
-        reach = next(reach for reach in (1.3 + 0.7 * step for step in range(10))
-                     if channel.free(x - reach + 0.2, x - reach + 0.6, tracks[0], cap_y)
-                     and channel.free(right_edge + reach - 0.6, right_edge + reach - 0.2, tracks[1], cap_y))
+        places = ((clear + 0.7 * shift + 1.3 + 0.7 * step, 1.3 + 0.7 * step)
+                  for shift in range(20) for step in range(10))
+        for x, reach in places:
+            right_edge = x + count * (width + 1.2) - 1.2
+            if (channel.free(x - reach + 0.2, x - reach + 0.6, tracks[0], cap_y)
+                    and channel.free(right_edge + reach - 0.6, right_edge + reach - 0.2, tracks[1], cap_y)):
+                break
+        else:
+            raise ValueError(f"{name}: no place for its end risers")
         ends, extent = resistor_chain(cell, x, cap_y - 2.0, width, length, count, 1.2, reach)
         for net, (end_x, end_y, layer) in zip((first, last), ends):
             channel.drop(net, [end_x], end_y, layer)
-        x = extent[2] + reach + 3.0
+        clear = extent[2] + reach + 3.0
 
     channel.draw(BUFFER_PORTS)
     return cell, channel

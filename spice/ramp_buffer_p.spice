@@ -8,7 +8,7 @@ xrpg ibias pg vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmpf1 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmpf2 nc pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* sink diode, 1/4 of a sink, 3.3 uA/sq
+* sink diode, 1/5 of a sink, 3.3 uA/sq
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * sink gate filter, 100 kohm and 0.8 pF
 xrnb nb ng vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -43,18 +43,19 @@ xm1 f1 out tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=0.65 nf=10 ad=21.75 as=
 xm2 f2 in tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=0.65 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
 
 * FOLDED BRANCHES
-* 40 uA sinks, long and at high density for low gm
-xm3 f1 ng vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xm4 f2 ng vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* 10 uA cascodes
-xm5 d nc f1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xm6 o1 nc f2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 50 uA sinks, long and at high density for low gm
+xm3 f1 ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xm4 f2 ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 20 uA cascodes. The return slews o1 at twice this current into the Miller capacitor: at 10 uA
+* the extracted buffer still slewed 80 ns after a 320 LSB return at ff, 105 C, 1.62 V.
+xm5 d nc f1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm6 o1 nc f2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * low-voltage cascode mirror
-xm7 d pc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm8 o1 pc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm9 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xm10 x2 d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* When the falling return steers the whole tail into f2, the 20 uA that m4 cannot sink would
+xm7 d pc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm8 o1 pc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm9 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm10 x2 d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* When the falling return steers the whole tail into f2, the 10 uA that m4 cannot sink would
 * lift f2 until m2 left saturation. These diodes pass it to f1 and on through the mirror to o1.
 * They carry nothing while f1 and f2 sit together.
 xmk1 f2 f2 f1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -63,7 +63,7 @@ than 25 % are marked.
 | line_noise | line_noise.noise_lsb (.noise estimate) | at most 0.2 LSB | 0.175 LSB (ff_hot) | 12 % (under 25 %) | extracted | yes |
 | buffer_loop_gain | buffer_loop.loop_gain_db | at least 70 dB | 72.2 dB (ff_hot) | 2.2 dB (under 25 %) | extracted | yes |
 | buffer_saturation | buffer_loop.saturation_margin_mv | at least 50 mV | 60.8 mV (ss_cold) | 22 % (under 25 %) | extracted | yes |
-| buffer_settling_crossing | buffer_step.settle_error_mv | at most 0.2 mV at ff, 105 C, 1.62 V | 0.218 mV | | extracted | no |
+| buffer_settling_crossing | buffer_step.settle_error_mv | at most 0.2 mV at ff, 105 C, 1.62 V | 0.141 mV (ramp 3; ramp_buffer_p 0.055 mV) | 30 % | extracted | yes |
 | bias_startup | startup.bias_error_pct | at most 1 % | 0.091 % (ff_cold) | 91 % | extracted | yes |
 | bias_design_current | startup.design_error_pct | at most 12 % | 7.7 % (ss_cold) | 36 % | extracted | yes |
 | ramp_offset_range | ramp_offset.ramp_error_lsb | at most 15 LSB, 16 samples | 4.28 LSB (ss_cold) | 71 % | | extracted | yes |
@@ -80,15 +80,19 @@ code late (ramp 3 stands about 0.3 LSB low there); at the other corners single c
 early or late (run `channel` of the clean-clone run, codes in its post.log). The drawn cells' own rows come
 from `signoff/coarse_ladder.toml`, `signoff/fine_ladder_n.toml` and `signoff/ramp_buffer_p.toml`.
 
-The ff, 105 C, 1.62 V crossing was run once outside CI with
+The ff, 105 C, 1.62 V crossing was run once outside CI on every bench, with
 `signoff sim signoff/mrss_adc.toml BENCH --corner ff_hot --at vdd=1.62` (and the drawn cells'
-configurations for their benches): buffer_step 0.218 mV (missed, on ramp 0 with the extracted
-ramp_buffer_p, kept as the row buffer_settling_crossing), buffer_loop 70.9 deg, 97.3 dB and
-84.6 mV of saturation margin, cal_levels 0.0085 LSB and 9.0 ns, sampling 0.0077 LSB, startup
-0.0051 % and 1.4 % of design current, line_noise 0.176 LSB, ramp_offset 4.0 LSB worst ramp error
-(7.36 LSB ramp to ramp), coarse_mismatch 0.35 LSB at 3 sigma, comparator_offset 0.27 LSB worst of
-16 samples, coarse_taps 0.186 mW, fine_cell 0.024 LSB and buffer_cell 71.2 deg. channel, fine_taps
-and power were not run at the crossing.
+configurations for their benches). On the current buffers: channel 1 LSB (every input exact but
+three quarters of a code on ramp 3, one code late), power 1.96 mW, fine_taps 0.242 LSB of tap
+error, a switch ratio of 0.035 and 41 ns of segment settling (missed, as at the five corners),
+buffer_step 0.141 mV (ramp 3; the extracted ramp_buffer_p 0.055 mV), buffer_loop 70.9 deg,
+101 dB and 84.3 mV of saturation margin, cal_levels 0.0085 LSB and 9.0 ns, startup 0.017 % and
+5.8 % of design current, line_noise 0.186 LSB, ramp_offset 5.31 LSB worst ramp error (5.81 LSB
+ramp to ramp) and buffer_cell 72.4 deg. On the cells of the crossing's first run, which these
+buffers do not change: sampling 0.0077 LSB, coarse_mismatch 0.35 LSB at 3 sigma,
+comparator_offset 0.27 LSB worst of 16 samples, coarse_taps 0.186 mW and fine_cell 0.024 LSB.
+That first run found the extracted ramp_buffer_p 0.218 mV off at 150 ns on ramp 0; the row
+buffer_settling_crossing keeps that case in every CI run.
 
 (1) tt, ss_hot and ff_cold from the clean-clone run, whose fine_taps at ss_cold and ff_hot had not
 finished when these notes were written (the bench takes about 28 minutes alone and 45 to 60

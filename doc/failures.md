@@ -72,6 +72,18 @@ and corner that showed them.
   0.05 %.
 - **Power.** 200 uA output stages gave 2.93 mW in the power bench. Fix: 150 uA and 110 uA,
   2.08 mW at tt.
+- **Slewing at the ff, 105 C, 1.62 V crossing.** The extracted ramp_buffer_p was 0.218 mV off
+  150 ns after the 320 LSB return on ramp 0 (0.025 mV on the schematic), against 0.2 mV. The
+  fold cascodes ran 10 uA, so o1 slewed at 20 uA into the 6.3 pF Miller capacitor, about
+  3.5 V/us; the return stayed in slew for 80 ns, and the wiring capacitance of the extracted
+  fold nodes and tail added 10 ns and doubled the undershoot, which was still ringing through
+  the sampling instant. Fix: 50 uA sinks and 20 uA cascodes, the mirror doubled at the same
+  densities: 0.055 mV extracted at the crossing, loop gain 72.5 dB and phase margin 72.7 deg at
+  ff_hot, saturation margin 60.7 mV at ss_cold (runs of `buffer_step` and `buffer_loop`
+  at those corners on the extracted cell). The cost is 20 uA a buffer and line noise from
+  0.175 to 0.185 LSB at ff_hot (`line_noise` at ff_hot on the extracted cell): the sinks and
+  the output device give about a third of the line's noise power each, the fine ladder and the
+  zero resistor most of the rest.
 - **Trials not kept.** A 5T first stage (57 dB at ss_cold), cascode compensation into f2
   (unstable inner loop with 10 uA cascodes), degenerated pMOS sinks (lower phase margin and ff_hot
   gain), an lvt output pMOS in the nMOS-input buffer (52 degrees), and 8.2 pF of Miller
@@ -156,6 +168,10 @@ and corner that showed them.
   layout against 6 in the schematic, because `resistor_unit` counted the contact slots of a
   0.35 um unit as int(0.54 / 0.54), which rounds down to 0 in floating point and left those
   heads without licon or mcon. Fix: a small tolerance in the slot count.
+- **A filter chain's reach across its neighbour.** With the wider fold devices the end risers of
+  the bias filters moved, `xrnb` took a 5 um reach to the left and its met1 landed on the last
+  unit of `xrpg`, and LVS found pg and nb joined. Fix: each chain starts 3 um clear of the metal
+  of the one before, its own reach included.
 - **Latch-up distance in the buffer's input pair.** With 15 um fingers the top of the pair's
   p-diff was more than 15 um from its n-tap, and Magic reported 28 LU.3 errors. Fix: 7.5 um
   fingers, twenty a device in two halves of ten.
