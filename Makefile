@@ -9,6 +9,7 @@ IVFLAGS  := -g2012 -Wall
 BUILD := build
 RTL   := rtl/mrss_pkg.sv rtl/column_logic.sv rtl/mrss_ctrl.sv
 COSIM := $(RTL) rtl/mrss_cosim.sv
+MODEL := $(RTL) model/mrss_model.sv
 
 # Icarus has no -Werror, so any warning or "sorry" in the log fails the build.
 define compile
@@ -17,13 +18,13 @@ define compile
 	@if grep -qiE 'warning|sorry' $@.log; then rm -f $@; exit 1; fi
 endef
 
-.PHONY: tools all rtl cosim layout test test-rtl test-sample-flop test-cosim test-scripts logic-figures clean channel $(BENCHES)
+.PHONY: tools all rtl cosim model layout datasheet test test-rtl test-sample-flop test-cosim test-scripts test-model logic-figures flow clean channel $(BENCHES)
 
 CONFIG  := signoff/mrss_adc.toml
 CORNER  ?= tt
 BENCHES := buffer_step buffer_loop power ramp_offset coarse_mismatch comparator_offset fine_taps cal_levels sampling line_noise startup
 
-all: tools rtl cosim layout
+all: tools rtl cosim model layout
 
 # A missing tool or kit stops here with its name.
 tools:
@@ -46,6 +47,15 @@ cosim: $(BUILD)/cosim/mrss_cosim.vvp
 
 $(BUILD)/cosim/mrss_cosim.vvp: $(COSIM)
 	$(call compile,mrss_cosim,$^)
+
+# MODEL
+model: $(BUILD)/model/mrss_model.vvp
+
+$(BUILD)/model/mrss_model.vvp: $(MODEL) model/tb_model.sv
+	$(call compile,tb_model,$^)
+
+$(BUILD)/model/tb_logic.vvp: $(MODEL) tests/model/tb_logic.sv
+	$(call compile,tb_logic,$^)
 
 # TESTS
 $(BUILD)/rtl/tb_mrss_ctrl.vvp: $(RTL) tests/rtl/tb_mrss_ctrl.sv
@@ -86,12 +96,31 @@ test-cosim: cosim
 test-scripts:
 	python3 -m pytest -q tests/scripts tests/layout
 
-test: test-scripts test-rtl test-cosim
+# The self-checking bench of the controller on the model, with the ideal lines and known offsets
+test-model: $(BUILD)/model/tb_logic.vvp
+	$(VVP) -n $(BUILD)/model/tb_logic.vvp | tee $(BUILD)/model/tb_logic.out
+	grep -qx 'failures = 0' $(BUILD)/model/tb_logic.out
 
-# Figures of the reset test for the sign-off logic bench
-logic-figures: $(BUILD)/rtl/tb_reset.vvp
+test: test-scripts test-rtl test-cosim test-model
+
+# Figures of the sign-off logic bench: unknowns after reset from the reset test, and the
+# failures of the reset test and of the self-checking bench on the model, each listed first.
+# A bench that prints no count fails here.
+logic-figures: $(BUILD)/rtl/tb_reset.vvp $(BUILD)/model/tb_logic.vvp
 	$(VVP) -n $(BUILD)/rtl/tb_reset.vvp > $(BUILD)/rtl/tb_reset.out
+	$(VVP) -n $(BUILD)/model/tb_logic.vvp > $(BUILD)/model/tb_logic.out
+	grep -h '^FAIL' $(BUILD)/rtl/tb_reset.out $(BUILD)/model/tb_logic.out || true
 	grep -E '^reset_unknowns = [0-9]+$$' $(BUILD)/rtl/tb_reset.out
+	reset=$$(grep -E '^failures = [0-9]+$$' $(BUILD)/rtl/tb_reset.out | cut -d' ' -f3); \
+	logic=$$(grep -E '^failures = [0-9]+$$' $(BUILD)/model/tb_logic.out | cut -d' ' -f3); \
+	test -n "$$reset" && test -n "$$logic"; \
+	echo "failures = $$((reset + logic))"
+
+# STOCK FLOW
+# The controller through OpenROAD-flow-scripts on sky130hd into build/flow, with its route and
+# slack figures
+flow:
+	bash flow/run.sh
 
 # BENCHES
 # One bench at one corner, for example: make buffer_step CORNER=ss_cold
@@ -106,6 +135,24 @@ channel: tools cosim layout
 	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/signoff/channel-$(CORNER) || true
 	@echo "Codes at $(CORNER):"
 	@grep -E '^(code|ideal|over)[0-9]+ = |^code_error_lsb = ' $(CHANNEL_RUN)/post.log
+
+# DATASHEET
+# The tables and curves of doc/datasheet.md and the README come from one sign-off run of
+# signoff/mrss_adc.toml (RUN), the linearity curve from the model run named by MODEL_RUN.
+RUN       ?= build/signoff/mrss_adc
+MODEL_RUN ?= $(RUN)/spec/model/tt
+RUN_NOTE  ?= Figures of the sign-off run in $(RUN).
+datasheet:
+	python3 scripts/datasheet_table.py $(RUN) doc/datasheet.md --config $(CONFIG) \
+	  --config signoff/mrss_adc.limits.toml --note "$(RUN_NOTE)"
+	python3 scripts/datasheet_table.py $(RUN) README.md --compact --config $(CONFIG) \
+	  --config signoff/mrss_adc.limits.toml --note "$(RUN_NOTE)"
+	python3 scripts/plot_ramps.py $(RUN)/spec/channel/tt/channel.raw doc/ramps.png \
+	  --title "Ramp lines at tt, whole channel with the extracted core"
+	python3 scripts/plot_linearity.py $(MODEL_RUN)/sweep.results doc/linearity.png \
+	  --title "INL and DNL after calibration, model, $(notdir $(MODEL_RUN))"
+	python3 scripts/plot_offsets.py $(RUN)/spec/values.csv doc/offsets.png \
+	  --title "Ramp-to-ramp offset over 16 mismatch samples a corner"
 
 # LAYOUT
 # The drawn core cells go to build/layout; GDS stays out of git.

@@ -221,7 +221,8 @@ aresults [
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 .control
-save compare0 compare1 compare2 compare3 compare4 compare5 compare6 compare7 compare8 compare9 compare10 compare11 cal
+save line0 line1 line2 line3 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 clock
++ compare0 compare1 compare2 compare3 compare4 compare5 compare6 compare7 compare8 compare9 compare10 compare11 cal
 + pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10
 + valid over0 over1 over2 over3 over4 over5 over6 over7 over8 over9 over10 over11 code0_0
 + code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9 code1_0 code1_1
@@ -236,6 +237,8 @@ save compare0 compare1 compare2 compare3 compare4 compare5 compare6 compare7 com
 + code10_0 code10_1 code10_2 code10_3 code10_4 code10_5 code10_6 code10_7 code10_8 code10_9
 + code11_0 code11_1 code11_2 code11_3 code11_4 code11_5 code11_6 code11_7 code11_8 code11_9
 tran 5n 16.9u
+* The lines and selects of the row, for the datasheet's plot of the four ramps
+write channel.raw line0 line1 line2 line3 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 clock
 * The codes of the row are read in clock 6 of the next one, after valid has risen.
 foreach signal valid over0 over1 over2 over3 over4 over5 over6 over7 over8 over9 over10 over11
   meas tran read_$signal find v($signal) at=16.85u

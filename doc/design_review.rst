@@ -5,7 +5,9 @@ The plan was reviewed before design work began, and a second reading of the plan
 later (R1 to S2). The first whole channel was then reviewed by reading its netlists, benches,
 logic and waveforms and by running it at more inputs (C1 to C10), and the row sequence, the ladder
 segment change and the two-stage buffers that came out of that were reviewed again from the
-specification and a description of the changed sequence alone (V1 and V2). Each row gives the
+specification and a description of the changed sequence alone (V1 and V2). The calibration run
+that answered V2 was reviewed the same way, from the specification and a description of the run
+alone, with small Icarus testbenches of its cases (V3 to V5). Each row gives the
 failing case as it was found, its severity, what the design does about it, and the bench or test
 that covers it. A row whose bench does not yet meet its limit is listed in ``signoff/pending``
 with its figure.
@@ -49,7 +51,9 @@ with its figure.
      - serious
      - The corrected code keeps three fractional bits and is an output of its own. The
        offset, INL and DNL rows are judged on it.
-     - not built yet (model and calibration logic)
+     - ``tests/model/tb_logic.sv`` (calibrations with known offsets, corrections within 1/8 LSB),
+       ``scripts/model_figures.py`` (``residual_offset_lsb``, ``inl_lsb``, ``dnl_min_lsb`` on the
+       corrected code); the rows at each corner wait for the model's block benches
    * - R5
      - Pairing ss with high poly and ff with low hides the widest switch-to-unit ratios.
      - serious
@@ -63,7 +67,8 @@ with its figure.
        fails the calibrated row with a probability near 90 %.
      - serious
      - Each dither step is converted four times and summed (192 rows a calibration).
-     - not built yet (calibration logic and model)
+     - ``tests/model/tb_logic.sv`` checks the selects and forced ramp of all 192 rows; the model
+       carries line and comparator noise for ``ramp_offset_calibrated``
    * - R7
      - One coarse LSB is 3 to 6 ohm of segment, a via is 4.5 ohm, and extraction has no
        resistance.
@@ -111,7 +116,9 @@ with its figure.
      - serious
      - The three integer corrections are to be chosen together, each within 0.75 LSB of its
        fractional value and each seam within 0.75 LSB, and the 10-bit DNL checked.
-     - not built yet (calibration logic and model)
+     - ``tests/model/tb_logic.sv`` (true corrections 0.49 and 0.51 LSB read as 3/8 and 4/8, no
+       missing 10-bit code across any seam, the whole corrections' rule after every
+       calibration), ``dnl10_min_lsb`` of ``scripts/model_figures.py``
    * - C1
      - Every segment change threw the ramp lines by 10 to 20 LSB for about two clocks: line 1 at
        the change to n = 160 dipped to L = 397 and overshot to L = 426 at tt, coarse tap T13 dipped
@@ -228,7 +235,35 @@ with its figure.
        chooses its own ramp, and the corrections are a bare input, so overlaps 1 and 2 are never
        presented and a level is never converted on both ramps.
      - serious
-     - Not built yet: the calibration logic (a force on the test column's decisions, a row counter
-       over 3 overlaps, 8 steps and 2 ramps, the sums and the cumulative corrections) comes with
-       the model.
-     - ``signoff/pending`` (calibration_logic)
+     - The controller runs the calibration on a request: the test column keeps a normal row's
+       switch sequence with its two decisions forced, 192 rows cover the three overlaps, two
+       ramps, eight steps and four conversions, cal_ref's selects change at clocks 8 and 9 of the
+       row before with one clock all low, and c(j + 1) = c(j) + round((sum on ramp j - sum on
+       ramp j + 1) / 4) in eighths, all three taken at the end of the run with the whole
+       corrections.
+     - ``tests/model/tb_logic.sv`` (every calibration row's cal_ref selects and forced ramp, the
+       corrections, reset in a calibration), ``tests/rtl/tb_mrss_ctrl.sv`` (corrections from a
+       calibration on an ideal comparator)
+   * - V3
+     - Reset in calibration row 100, clock 200, took cal_ref's selects from overlap 1, step 1 to
+       overlap 0, step 4 in one event, two lines falling as two rose, so switch skew could join
+       divider taps 256 LSB apart.
+     - minor
+     - Reset opens every select, and the first rising edge after reset sets those of the row,
+       two clocks before the test column samples.
+     - ``tests/model/tb_logic.sv`` (reset in a row and in a calibration, the selects' breaks),
+       ``tests/rtl/tb_reset.sv``
+   * - V4
+     - A request held high until ``calibrating`` fell started a second 194-row run one clock
+       later.
+     - minor
+     - A run starts on the rising edge of the request.
+     - ``tests/model/tb_logic.sv`` (a request held through a run and two rows after it)
+   * - V5
+     - With c(3) = 255 eighths the choice must round up to 32, which the 6-bit whole correction
+       clamped to 31, leaving a seam error of 7/8 LSB.
+     - minor
+     - The whole corrections are 7 bits wide, so every c from -256 to 255 eighths rounds either
+       way without clamping.
+     - no test: c of 249 to 255 eighths needs a ramp offset near 31 LSB, beyond the 15 LSB of
+       ``ramp_offset_range``

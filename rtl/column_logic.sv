@@ -12,6 +12,8 @@ module column_logic
   input  logic                  seen,           // compare_q holds a count sample at this rising edge
   input  logic [LEVEL_BITS-1:0] sampled_level,  // n of the clock whose end compare_q sampled
   input  logic                  comparator,
+  input  logic                  forced,         // decisions taken from forced_ramp (calibration)
+  input  logic [1:0]            forced_ramp,
   output logic                  samp,
   output logic [3:0]            sel,
   output logic [1:0]            ramp,
@@ -32,13 +34,14 @@ module column_logic
   end
 
   // DECISIONS
-  // A comparator seen high means the line stands above the input.
+  // A comparator seen high means the line stands above the input. A forced column keeps the
+  // whole sequence of a normal row and only takes its decisions from forced_ramp.
   logic decision_first;                         // input above line 2
   logic decision_second;                        // input above line 1 or 3
   logic first_now, second_now;
 
-  assign first_now  = take_first  ? !compare_q : decision_first;
-  assign second_now = take_second ? !compare_q : decision_second;
+  assign first_now  = take_first  ? (forced ? forced_ramp[1] : !compare_q) : decision_first;
+  assign second_now = take_second ? (forced ? forced_ramp[0] : !compare_q) : decision_second;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin

@@ -52,14 +52,18 @@ module mrss_cosim
   logic [COLUMNS-1:0][9:0]                code;
   logic [COLUMNS-1:0]                     comparator;
 
-  // Calibration is not run in the channel, so every correction is zero.
+  // Calibration is not run in the channel, so every correction stays zero.
+  logic                                   calibrating;
+  logic [3:1][CORRECTION_BITS-1:0]        correction;
+  logic [3:1][WHOLE_BITS-1:0]             whole_correction;
+
   mrss_ctrl #(.COLUMNS(COLUMNS)) ctrl (
     .clock      (inputs[0]),
     .reset_n    (inputs[1]),
     .comparator,
-    .correction ('0),
+    .calibrate  (1'b0),
     .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid,
-    .cal_overlap, .cal_step
+    .cal_overlap, .cal_step, .calibrating, .correction, .whole_correction
   );
 
   // FLATTEN

@@ -31,10 +31,18 @@ package mrss_pkg;
   localparam int CORRECTED_BITS  = 13;  // unsigned, 10.3
   localparam int CORRECTION_BITS = 9;   // signed eighths of an LSB, +-31.875
 
-  // CALIBRATION REFERENCE
+  localparam int WHOLE_BITS      = 7;   // signed whole LSB, -64 to 63
+
+  // CALIBRATION
   // Outside calibration cal_ref stays on overlap 0, step 4, and the test column converts it.
   localparam logic [2:0] CAL_OVERLAP_ROW = 3'b001;
   localparam logic [7:0] CAL_STEP_ROW    = 8'b0001_0000;
+  localparam int CAL_REPEATS      = 4;    // conversions a dither step
+  localparam int CAL_STEPS        = 8;    // eighths of an LSB
+  localparam int CAL_RAMP_ROWS    = CAL_REPEATS * CAL_STEPS;
+  localparam int CAL_OVERLAP_ROWS = 2 * CAL_RAMP_ROWS;
+  localparam int CAL_ROWS         = 3 * CAL_OVERLAP_ROWS;
+  localparam int SUM_BITS         = 15;   // 32 levels of at most 320
 
   typedef enum logic [1:0] {
     PHASE_SAMPLE,                       // input on the signal capacitor

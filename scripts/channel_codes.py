@@ -2,12 +2,20 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
 
 COLUMNS = 12
 BITS = 10
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+MODEL = Path(__file__).resolve().parent.parent / "build" / "model" / "mrss_model.vvp"
+PIXEL = re.compile(r"^\s*\.param\s+level(\d+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PREVIOUS = re.compile(r"v\((xcolumn(\d+)|xtest)\.x\)\s*=\s*\{\s*vrefl\s*\+\s*([\d.]+)\s*\*\s*lsb\s*\}",
+                      re.IGNORECASE)
 
 
 class ResultError(Exception):
@@ -65,7 +73,114 @@ def decode(values, vdd, vrefl, vrefh):
     return figures
 
 
+# MODEL COMPARISON
+
+def run_header(deck):
+    """The header that signoff wrote for this run: every line of run.sp before its cells."""
+    lines = deck.splitlines()
+    for number, line in enumerate(lines):
+        if line.strip().lower() == ".include cells.spice":
+            return "\n".join(lines[:number]) + "\n"
+    raise ResultError("run.sp has no '.include cells.spice' line")
+
+
+def model_inputs(deck, parameters):
+    """(L, previous L) of the eleven pixel columns and the test column, from the run's deck and
+    the test column's calibration level of overlap 0, step 4 in the parameter file."""
+    pixels = {int(column): float(level) for column, level in PIXEL.findall(deck)}
+    previous = {}
+    for name, column, level in PREVIOUS.findall(deck):
+        previous[COLUMNS - 1 if name.lower() == "xtest" else int(column)] = float(level)
+    if sorted(pixels) != list(range(COLUMNS - 1)):
+        raise ResultError("the run's deck does not set level0 to level10")
+    if sorted(previous) != list(range(COLUMNS)):
+        raise ResultError("the run's deck does not start every column from a previous level")
+    fields = {}
+    for line in parameters.splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            fields.setdefault(words[0], []).append(words[1:])
+    try:
+        vrefl, vrefh = float(fields["vrefl"][0][0]), float(fields["vrefh"][0][0])
+        cal = [row for row in fields["cal_level"] if row[0] == "0"][0]
+        test = (float(cal[1 + 4]) - vrefl) * 1088 / (vrefh - vrefl)
+    except (KeyError, IndexError, ValueError):
+        raise ResultError("the parameter file has no usable vrefl, vrefh or cal_level 0")
+    levels = [pixels[column] for column in range(COLUMNS - 1)] + [test]
+    return [(levels[column], previous[column]) for column in range(COLUMNS)]
+
+
+def model_codes(results, count):
+    """The 10-bit code of each input, in order, from the model's result lines."""
+    codes = []
+    for line in results.splitlines():
+        words = line.split()
+        if not words or words[0] in ("correction", "whole_correction") or words[0].startswith("#"):
+            continue
+        if len(words) != 6:
+            raise ResultError(f"model result line '{line.strip()}' does not have six fields")
+        try:
+            codes.append(int(words[3]))
+        except ValueError:
+            raise ResultError(f"model result line '{line.strip()}' has no integer code")
+    if len(codes) != count:
+        raise ResultError(f"the model gave {len(codes)} results for {count} inputs")
+    return codes
+
+
+def compare(figures, codes):
+    """Model codes beside the transistor codes, and the worst difference over every column."""
+    result = {}
+    for column, code in enumerate(codes):
+        result[f"model{column}"] = code
+    result["model_error_lsb"] = max(abs(code - figures[f"code{column}"]) for column, code in enumerate(codes))
+    return result
+
+
+def silent(parameters):
+    """The parameter file with its noise keys zeroed, because the transistors are silent in a
+    transient and the comparison must not turn the model's noise into code differences."""
+    lines = []
+    for line in parameters.splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "noise":
+            line = f"noise {words[1]} 0"
+        elif words and words[0] == "comparator_noise":
+            line = "comparator_noise 0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_model(folder):
+    """Block runs of this corner and sample, then the model on the channel's own inputs."""
+    deck = (folder / "run.sp").read_text()
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise ResultError(f"{netlist} does not exist")
+    if not MODEL.is_file():
+        raise ResultError(f"{MODEL} is missing; build it with make model")
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    header = work / "header.spice"
+    header.write_text(run_header(deck))
+    params = work / "model.params"
+    model_params.build(header, netlist, work / "blocks", params)
+    inputs = model_inputs(deck, params.read_text())
+    (work / "channel.inputs").write_text("".join(f"{level} {previous}\n" for level, previous in inputs))
+    quiet = work / "silent.params"
+    quiet.write_text(silent(params.read_text()))
+    results = work / "channel.results"
+    run = subprocess.run(["vvp", "-n", str(MODEL), f"+params={quiet}", f"+inputs={work / 'channel.inputs'}",
+                          f"+results={results}", "+seed=1"], cwd=work, capture_output=True, text=True)
+    (work / "model.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not results.is_file():
+        raise ResultError(f"the model run failed, see {work / 'model.log'}")
+    return model_codes(results.read_text(), COLUMNS)
+
+
 def main(arguments):
+    """Under signoff, the run's codes and then the model's on the same inputs; with a log file
+    given, that log's codes alone."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = Path(arguments[0]) if arguments else folder / "run.log"
     if not log.is_file():
@@ -73,13 +188,18 @@ def main(arguments):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vrefl = float(os.environ.get("SIGNOFF_VREFL", "0.375"))
     vrefh = float(os.environ.get("SIGNOFF_VREFH", "1.225"))
-    for name, number in decode(read_values(log.read_text()), vdd, vrefl, vrefh).items():
+    figures = decode(read_values(log.read_text()), vdd, vrefl, vrefh)
+    for name, number in figures.items():
+        print(f"{name} = {number}", flush=True)
+    if arguments:
+        return
+    for name, number in compare(figures, run_model(folder)).items():
         print(f"{name} = {number}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except ResultError as error:
+    except (ResultError, model_params.BlockError, OSError) as error:
         print(f"channel_codes: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,10 @@ module tb_aperture;
   logic                            clock = 1'b0;
   logic                            reset_n = 1'b0;
   logic [0:0]                      comparator = '0;
-  logic [3:1][CORRECTION_BITS-1:0] correction = '0;
+  logic                            calibrate = 1'b0;
+  logic                            calibrating;
+  logic [3:1][CORRECTION_BITS-1:0] correction;
+  logic [3:1][WHOLE_BITS-1:0]      whole_correction;
   logic                            az, valid;
   logic [0:0]                      samp, over;
   logic [0:0][3:0]                 sel;
@@ -24,9 +27,9 @@ module tb_aperture;
   logic [7:0]                      cal_step;
 
   mrss_ctrl #(.COLUMNS(1)) dut (
-    .clock, .reset_n, .comparator, .correction,
+    .clock, .reset_n, .comparator, .calibrate,
     .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid,
-    .cal_overlap, .cal_step
+    .cal_overlap, .cal_step, .calibrating, .correction, .whole_correction
   );
 
   always #(PERIOD / 2) clock = ~clock;

@@ -4,6 +4,7 @@ module tb_mrss_ctrl;
   import mrss_pkg::*;
 
   localparam int  COLUMNS    = 16;
+  localparam int  TEST       = COLUMNS - 1;      // test column, converts the calibration level
   localparam real PERIOD     = 50.0;
   localparam real RAMP_LAG   = 4.0;      // ns, line follows the ladder selects
   localparam real SWITCH_GAP = 20.0;     // ns, least break-before-make gap
@@ -14,7 +15,10 @@ module tb_mrss_ctrl;
   logic                                   clock = 1'b0;
   logic                                   reset_n = 1'b1;
   logic [COLUMNS-1:0]                     comparator = '0;
-  logic [3:1][CORRECTION_BITS-1:0]        correction = '0;
+  logic                                   calibrate = 1'b0;
+  logic                                   calibrating;
+  logic [3:1][CORRECTION_BITS-1:0]        correction;
+  logic [3:1][WHOLE_BITS-1:0]             whole_correction;
   logic                                   az, valid;
   logic [COLUMNS-1:0]                     samp, over;
   logic [COLUMNS-1:0][3:0]                sel;
@@ -28,9 +32,9 @@ module tb_mrss_ctrl;
   logic [7:0]                             cal_step;
 
   mrss_ctrl #(.COLUMNS(COLUMNS)) dut (
-    .clock, .reset_n, .comparator, .correction,
+    .clock, .reset_n, .comparator, .calibrate,
     .az, .samp, .sel, .level, .seg, .tap, .raw, .corrected, .code, .over, .valid,
-    .cal_overlap, .cal_step
+    .cal_overlap, .cal_step, .calibrating, .correction, .whole_correction
   );
 
   always #(PERIOD / 2) clock = ~clock;
@@ -46,7 +50,8 @@ module tb_mrss_ctrl;
 
   // CORRECTION SETS
   // Set 1 exercises rounding up, rounding down and a negative correction. Sets 2 and 3 move
-  // every ramp by plus and minus 10 LSB, so the flag must follow the corrected output.
+  // every ramp by plus and minus 10 LSB, so the flag must follow the corrected output. Each
+  // set comes from a calibration in which the test column alone sees its ramps offset.
   function automatic int correction_of(input int set, input int ramp);
     if (set == 0 || ramp == 0)
       return 0;
@@ -61,11 +66,39 @@ module tb_mrss_ctrl;
     endcase
   endfunction
 
+  // Test column offsets, in LSB, that the calibration reads as the set's corrections: with
+  // levels at whole LSB plus m/8, it finds ceil(8 x offset) eighths.
+  function automatic real test_offset_of(input int set, input int ramp);
+    if (set == 0 || ramp == 0)
+      return 0.0;
+    if (set == 2)
+      return 9.95;
+    if (set == 3)
+      return -10.05;
+    case (ramp)
+      1: return 0.3;
+      2: return 0.45;
+      default: return -0.65;
+    endcase
+  endfunction
+
   // IDEAL COMPARATOR
   real input_level  [COLUMNS];           // L in LSB
   real input_offset [COLUMNS];           // extra line level seen at the decisions
   real line_level = PARK_LEVEL;
+  real test_offset [4] = '{0.0, 0.0, 0.0, 0.0};
+  real cal_level = 304.5;                // cal_ref, held while its selects are all low
   event inputs_changed;
+
+  real test_input = 304.5;               // cal_ref as sampled by the test column
+
+  always @(cal_overlap, cal_step)
+    if ($onehot(cal_overlap) && $onehot(cal_step))
+      cal_level = RAMP_SPACING * $clog2(cal_overlap) + 304.0 + $clog2(cal_step) / 8.0;
+
+  always @(samp[TEST], cal_level)
+    if (samp[TEST])
+      test_input = cal_level;
 
   // A one-hot select decodes to its index through $clog2.
   always @(seg, tap)
@@ -76,12 +109,15 @@ module tb_mrss_ctrl;
   assign sel_flat = sel;
   assign deciding = (dut.count <= SECOND_DECIDE);
 
-  always @(line_level, sel_flat, az, deciding, inputs_changed) begin
+  always @(line_level, sel_flat, az, deciding, inputs_changed, test_input) begin
     for (int column = 0; column < COLUMNS; column++) begin
       logic [3:0] line;
       line = sel_flat[4 * column +: 4];
       if (az)
         comparator[column] = 1'b0;
+      else if (line != 4'b0 && column == TEST)
+        comparator[column] = RAMP_SPACING * $clog2(line) + line_level
+                           + test_offset[$clog2(line)] > test_input;
       else if (line != 4'b0)
         comparator[column] = RAMP_SPACING * $clog2(line) + line_level
                            + (deciding ? input_offset[column] : 0.0) > input_level[column];
@@ -93,7 +129,7 @@ module tb_mrss_ctrl;
   task automatic reference(input real level_lsb, input real offset, input int set,
                            output int raw_value, output int corrected_value,
                            output int code_value, output bit over_value);
-    int ramp, n, sum, rounded;
+    int ramp, n, sum, whole;
     bit found;
     ramp = (level_lsb < 544 + offset) ? ((level_lsb < 288 + offset) ? 0 : 1)
                                       : ((level_lsb < 800 + offset) ? 2 : 3);
@@ -107,11 +143,12 @@ module tb_mrss_ctrl;
     raw_value = RAMP_SPACING * ramp - CODE_OFFSET + n;
     sum = 8 * raw_value + correction_of(set, ramp);
     corrected_value = (sum < 0) ? 0 : (sum > 8191) ? 8191 : sum;
-    rounded = (sum + 4) >>> 3;
-    code_value = (rounded < 0) ? 0 : (rounded > CODE_MAX) ? CODE_MAX : rounded;
+    whole = raw_value + ((ramp == 0) ? 0 : int'($signed(whole_correction[ramp])));
+    code_value = (whole < 0) ? 0 : (whole > CODE_MAX) ? CODE_MAX : whole;
     // The flag follows the outputs: a clipped code, no trip, or a trip at the first sample of a
     // ramp that starts above the input.
-    over_value = !found || (found && n == 0 && ramp != 0) || sum < 0 || rounded > CODE_MAX;
+    over_value = !found || (found && n == 0 && ramp != 0) || sum < 0 || sum > 8191
+              || whole < 0 || whole > CODE_MAX;
   endtask
 
   // CASES
@@ -223,7 +260,8 @@ module tb_mrss_ctrl;
     if (checking) begin
       if ($isunknown(az) || $isunknown(samp) || $isunknown(sel) || $isunknown(level)
           || $isunknown(seg) || $isunknown(tap) || $isunknown(raw) || $isunknown(corrected)
-          || $isunknown(code) || $isunknown(over) || $isunknown(valid))
+          || $isunknown(code) || $isunknown(over) || $isunknown(valid) || $isunknown(calibrating)
+          || $isunknown(correction) || $isunknown(whole_correction))
         fail("unknown output");
       if (!$onehot(seg) || !$onehot(tap) || 32 * $clog2(seg) + $clog2(tap) != level)
         fail("ladder selects do not match n");
@@ -256,11 +294,77 @@ module tb_mrss_ctrl;
     if (checking && (az || $realtime - az_open < SWITCH_GAP))
       fail("auto-zero not released ahead of samp");
 
+  // CALIBRATION
+  // The set's corrections must come out exactly, and the whole corrections by their rule:
+  // each within 0.75 LSB of its fraction and each seam within 0.75 LSB.
+  task automatic calibrate_set(input int set);
+    int c [4], k [4];
+    for (int ramp = 1; ramp <= 3; ramp++)
+      test_offset[ramp] = test_offset_of(set, ramp);
+    @(negedge clock);
+    calibrate = 1'b1;
+    @(negedge clock);
+    calibrate = 1'b0;
+    for (int clocks = 0; calibrating && clocks < 200 * ROW_CLOCKS; clocks++)
+      @(negedge clock);
+    c[0] = 0;
+    k[0] = 0;
+    for (int ramp = 1; ramp <= 3; ramp++) begin
+      c[ramp] = $signed(correction[ramp]);
+      k[ramp] = $signed(whole_correction[ramp]);
+    end
+    for (int ramp = 1; ramp <= 3; ramp++) begin
+      if (!calibrating && c[ramp] == correction_of(set, ramp) && 8 * k[ramp] - c[ramp] <= 6
+          && c[ramp] - 8 * k[ramp] <= 6 && 8 * (k[ramp] - k[ramp - 1]) - (c[ramp] - c[ramp - 1]) <= 6
+          && (c[ramp] - c[ramp - 1]) - 8 * (k[ramp] - k[ramp - 1]) <= 6)
+        passed++;
+      else
+        fail($sformatf("set %0d calibration: ramp %0d c = %0d k = %0d, expected c = %0d",
+                       set, ramp, c[ramp], k[ramp], correction_of(set, ramp)));
+    end
+  endtask
+
   // ROWS
-  int current_first = 0, current_count = 0, current_set = 0;
-  int previous_first = 0, previous_count = 0;
-  int next_case = 0;
-  bit have_previous = 1'b0, started = 1'b0;
+  // Codes of a row are captured at the end of clock 1 of the next row and read in clock 3.
+  task automatic run_set(input int set);
+    int  next_case, current_first, current_count, previous_first, previous_count;
+    bit  have_previous;
+    next_case = 0;
+    current_count = 0;
+    current_first = 0;
+    have_previous = 1'b0;
+    forever begin
+      while (next_case < cases && case_set[next_case] != set)
+        next_case++;
+      do @(negedge clock); while (dut.count != 0);
+      previous_first = current_first;
+      previous_count = current_count;
+
+      // One row takes cases of one correction set only.
+      current_first = next_case;
+      current_count = 0;
+      while (current_count < TEST && next_case < cases && case_set[next_case] == set) begin
+        current_count++;
+        next_case++;
+      end
+      for (int column = 0; column < TEST; column++) begin
+        input_level[column]  = (column < current_count) ? case_level[current_first + column] : 500.5;
+        input_offset[column] = (column < current_count) ? case_offset[current_first + column] : 0.0;
+      end
+      -> inputs_changed;
+
+      do @(negedge clock); while (dut.count != VALID_START);
+      if (have_previous) begin
+        if (valid !== 1'b1)
+          fail("valid flag wrong");
+        for (int column = 0; column < previous_count; column++)
+          check_column(column, previous_first + column);
+      end
+      if (have_previous && current_count == 0 && next_case >= cases)
+        return;
+      have_previous = current_count > 0 || have_previous;
+    end
+  endtask
 
   initial begin
 
@@ -275,45 +379,17 @@ module tb_mrss_ctrl;
     checking = 1'b1;
     reset_n = 1'b1;
 
-    forever begin
-      @(negedge clock);
-      if (dut.count == 0) begin
-        previous_first = current_first;
-        previous_count = current_count;
-        have_previous  = started;
-        started = 1'b1;
+    // The first row after reset is never valid.
+    do @(negedge clock); while (dut.count != VALID_START);
+    if (valid !== 1'b0)
+      fail("valid flag wrong after reset");
 
-        // One row takes cases of one correction set only.
-        current_first = next_case;
-        current_count = 0;
-        if (next_case < cases)
-          current_set = case_set[next_case];
-        while (current_count < COLUMNS && next_case < cases && case_set[next_case] == current_set) begin
-          current_count++;
-          next_case++;
-        end
-        for (int column = 0; column < COLUMNS; column++) begin
-          input_level[column]  = (column < current_count) ? case_level[current_first + column] : 500.5;
-          input_offset[column] = (column < current_count) ? case_offset[current_first + column] : 0.0;
-        end
-        -> inputs_changed;
-      end
-
-      // Codes of the previous row are captured at the end of clock 1 and read in clock 3.
-      if (dut.count == VALID_START) begin
-        if (valid !== have_previous)
-          fail("valid flag wrong");
-        if (have_previous)
-          for (int column = 0; column < previous_count; column++)
-            check_column(column, previous_first + column);
-        for (int ramp = 1; ramp <= 3; ramp++)
-          correction[ramp] = CORRECTION_BITS'(correction_of(current_set, ramp));
-        if (have_previous && current_count == 0) begin
-          $display("%0d passed, %0d failed", passed, failed);
-          $finish(0);
-        end
-      end
+    for (int set = 0; set < 4; set++) begin
+      calibrate_set(set);
+      run_set(set);
     end
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
   end
 
 endmodule

@@ -142,7 +142,7 @@ module tb_reset;
 
   task automatic check_reset_state();
     if (az || samp || valid || seg != 10'b10 || tap != 32'b1
-        || cal_overlap != 3'b001 || cal_step != 8'b0001_0000)
+        || cal_overlap != 3'b000 || cal_step != 8'b0000_0000)
       fail("outputs not in their reset state");
     for (int column = 0; column < COLUMNS; column++)
       if (sel[column] != 4'b0)

@@ -97,3 +97,79 @@ def test_command_line_prints_figures(tmp_path):
     log.write_text(run_log([386, 512], [417.5, 544.5]))
     done = subprocess.run([sys.executable, ROOT / "scripts/channel_codes.py", log], capture_output=True, text=True, check=True)
     assert "code_error_lsb = 1" in done.stdout.split("\n")
+
+
+# MODEL COMPARISON
+
+DECK = """* tt
+.param vdd=1.8
+.include cells.spice
+.param level0=417.5
+.param level1=544.5
+""" + "".join(f".param level{column}={level}\n" for column, level in enumerate(LEVELS[2:11], 2)) + """
+.ic v(xcolumn0.x)={vrefl+1087*lsb} v(xcolumn1.x)={vrefl+319*lsb} v(xcolumn2.x)={vrefl+1087*lsb}
+.ic v(xcolumn3.x)={vrefl+1087*lsb} v(xcolumn4.x)={vrefl+1087*lsb} v(xcolumn5.x)={vrefl+319*lsb}
+.ic v(xcolumn6.x)={vrefl+319*lsb} v(xcolumn7.x)={vrefl+319*lsb} v(xcolumn8.x)={vrefl+1087*lsb}
+.ic v(xcolumn9.x)={vrefl+319*lsb} v(xcolumn10.x)={vrefl+319*lsb} v(xtest.x)={vrefl+1087*lsb}
+"""
+PARAMS = "vrefl 0.375\nvrefh 1.225\nnoise 0 1e-4\ncomparator_noise 3e-4\n" + "".join(
+    f"cal_level {j} " + " ".join(str(0.375 + (256 * j + 304 + m / 8) * LSB) for m in range(8)) + "\n" for j in range(3))
+
+
+def test_run_header_stops_at_cells():
+    assert channel_codes.run_header(DECK) == "* tt\n.param vdd=1.8\n"
+    with pytest.raises(channel_codes.ResultError, match="cells"):
+        channel_codes.run_header(DECK.replace(".include cells.spice\n", ""))
+
+
+def test_model_inputs_from_deck_and_parameters():
+    inputs = channel_codes.model_inputs(DECK, PARAMS)
+    assert [level for level, _ in inputs[:11]] == LEVELS[:11]
+    assert inputs[11][0] == pytest.approx(304.5)
+    assert [previous for _, previous in inputs] == [1087, 319, 1087, 1087, 1087, 319, 319, 319, 1087, 319, 319, 1087]
+
+
+def test_model_inputs_need_every_column():
+    with pytest.raises(channel_codes.ResultError, match="level0 to level10"):
+        channel_codes.model_inputs(DECK.replace(".param level7=676.5\n", ""), PARAMS)
+    with pytest.raises(channel_codes.ResultError, match="previous"):
+        channel_codes.model_inputs(DECK.replace(" v(xtest.x)={vrefl+1087*lsb}", ""), PARAMS)
+    with pytest.raises(channel_codes.ResultError, match="cal_level"):
+        channel_codes.model_inputs(DECK, PARAMS.replace("cal_level 0", "cal_level 5"))
+
+
+def results(codes):
+    return "".join(f"{level} {code} {code * 8} {code} 0 1\n" for level, code in zip(LEVELS, codes))
+
+
+def test_model_codes_and_worst_difference_in_both_orders():
+    figures = decode(run_log(CODES, LEVELS))
+    for changed, worst in (([386] + CODES[1:11] + [270], 2), ([383] + CODES[1:11] + [273], 2)):
+        codes = channel_codes.model_codes(results(changed), 12)
+        assert codes == changed
+        compared = channel_codes.compare(figures, codes)
+        assert compared["model_error_lsb"] == worst
+        assert compared["model11"] == changed[11]
+
+
+def test_model_codes_fail_on_garbled_results():
+    with pytest.raises(channel_codes.ResultError, match="results for 12"):
+        channel_codes.model_codes(results(CODES[:11]), 12)
+    with pytest.raises(channel_codes.ResultError, match="six fields"):
+        channel_codes.model_codes(results(CODES).replace(" 0 1\n", "\n", 1), 12)
+    with pytest.raises(channel_codes.ResultError, match="integer"):
+        channel_codes.model_codes(results(CODES).replace(" 385 0 1", " x 0 1", 1), 12)
+
+
+def test_comparison_runs_the_model_silent():
+    quiet = channel_codes.silent(PARAMS)
+    assert "noise 0 0\n" in quiet and "comparator_noise 0\n" in quiet
+    assert "cal_level 1 " in quiet
+
+
+def test_comparison_needs_the_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text(run_log(CODES, LEVELS))
+    done = subprocess.run([sys.executable, ROOT / "scripts/channel_codes.py"], capture_output=True, text=True,
+                          cwd=tmp_path, env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "code_error_lsb = 0" in done.stdout.split("\n")

@@ -1,0 +1,11 @@
+source $::env(MRSS_PADDING_TCL)
+
+# PORT BUDGETS ON THE BUILT TREE
+set ::clock_tree_built 1
+source $::env(MRSS_SDC_FILE)
+estimate_parasitics -placement
+
+# REPAIR
+repair_timing_helper
+detailed_placement
+check_placement -verbose

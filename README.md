@@ -34,51 +34,32 @@ simulates their extracted netlists.
 - **Buffers.** Each ramp buffer is a folded-cascode first stage with a common-source output stage
   and Miller compensation, 8 to 15 MHz of unity-gain frequency and 72 to 86 degrees of phase
   margin into its 3 pF line.
-- **Output.** The over-range flag is set when the corrected or the 10-bit output clips, when a
-  column never trips, and when it trips at the first sample of ramps 1 to 3.
+- **Calibration.** On a request the controller runs 192 rows in the test column: each of eight
+  levels V(T) + 16 LSB + m/8 LSB in an overlap is converted four times on ramp j and four times
+  on ramp j + 1, with the column's decisions forced, and the sums set c(j + 1) = c(j) + the
+  mean code difference, in eighths of an LSB.
+- **Output.** Each column gives the raw code, the corrected code with three fractional bits and
+  the 10-bit code. The 10-bit code uses whole corrections chosen together, each within 0.75 LSB
+  of its fraction and each seam within 0.75 LSB, so no code goes missing at a seam. The
+  over-range flag is set when the corrected or the 10-bit output clips, when a column never
+  trips, and when it trips at the first sample of ramps 1 to 3.
+- **Model.** `model/mrss_model.sv` puts the controller, unchanged, among real-number lines and
+  columns whose parameters come from block simulations at the corner and mismatch sample being
+  judged. It runs the calibration and the linearity sweep, which are too long for transistors.
+
 
 ## Results
 
-Figures come from `signoff run` of the configurations on a clean clone (`bash .ci/run`), without
-calibration. Every bench that holds the coarse ladder, `fine_ladder_n` or `ramp_buffer_p`
-simulates their extracted netlists; benches that hold only the column (sampling,
-comparator_offset) run on schematics. Margin is to the limit at the worst corner; rows with less
-than 25 % are marked.
+`doc/datasheet.md` gives every row with its least, typical and greatest figure over the
+corners, its source and its run, with the conversion, the ports, the calibration and the main
+curves. The table below is generated from the same run.
 
-| Row | Figure | Limit | Worst (corner) | Margin | Netlist | Met |
-|---|---|---|---|---|---|---|
-| channel_code_typical | channel.code_error_lsb | at most 2 LSB at tt | 1 LSB | 50 % | extracted | yes |
-| channel_code | channel.code_error_lsb | at most 2 LSB | 1 LSB at every corner | 50 % | extracted | yes |
-| buffer_settling | buffer_step.settle_error_mv | at most 0.2 mV | 0.086 mV (ff_hot) | 57 % | extracted | yes |
-| buffer_phase_margin | buffer_loop.phase_margin_deg | at least 55 deg | 71.9 deg (ff_hot) | 31 % | extracted | yes |
-| power | power.power_mw | at most 2.7 mW at tt | 2.09 mW | 23 % (under 25 %) | extracted | yes |
-| ramp_offset_uncalibrated (stretch) | ramp_offset.offset_spread_lsb | at most 2 LSB, 16 samples at tt | 7.65 LSB | | extracted | no |
-| logic_reset | logic.reset_unknowns | 0 | 0 | | RTL | yes |
-| fine_tap_error | fine_taps.tap_error_lsb | at most 0.5 LSB | 0.182 LSB (tt) (1) | 64 % | extracted | yes at tt, ss_hot, ff_cold |
-| fine_switch_ratio | fine_taps.switch_ratio | at most 0.1 | 0.039 (tt) (1) | 61 % | extracted | yes at tt, ss_hot, ff_cold |
-| fine_boundary_settle | fine_taps.boundary_settle_ns | at most 20 ns | 61 ns (ff_cold) (1) | | extracted | no |
-| cal_level_error | cal_levels.level_error_lsb | at most 0.0625 LSB | 0.0092 LSB (ss_hot) | 85 % | extracted | yes |
-| cal_settle_tau | cal_levels.settle_tau_ns | at most 15 ns | 13.0 ns (ss_hot) | 13 % (under 25 %) | extracted | yes |
-| sampling_settle | sampling.settle_error_lsb | at most 0.05 LSB | 0.038 LSB (ss_hot) | 23 % (under 25 %) | schematic | yes |
-| line_noise | line_noise.noise_lsb (.noise estimate) | at most 0.2 LSB | 0.175 LSB (ff_hot) | 12 % (under 25 %) | extracted | yes |
-| buffer_loop_gain | buffer_loop.loop_gain_db | at least 70 dB | 72.2 dB (ff_hot) | 2.2 dB (under 25 %) | extracted | yes |
-| buffer_saturation | buffer_loop.saturation_margin_mv | at least 50 mV | 60.8 mV (ss_cold) | 22 % (under 25 %) | extracted | yes |
-| buffer_settling_crossing | buffer_step.settle_error_mv | at most 0.2 mV at ff, 105 C, 1.62 V | 0.141 mV (ramp 3; ramp_buffer_p 0.055 mV) | 30 % | extracted | yes |
-| bias_startup | startup.bias_error_pct | at most 1 % | 0.091 % (ff_cold) | 91 % | extracted | yes |
-| bias_design_current | startup.design_error_pct | at most 12 % | 7.7 % (ss_cold) | 36 % | extracted | yes |
-| ramp_offset_range | ramp_offset.ramp_error_lsb | at most 15 LSB, 16 samples | 4.28 LSB (ss_cold) | 71 % | | extracted | yes |
-| coarse_tap_mismatch | coarse_mismatch.mid_tap_error_lsb | 3 sigma at most 0.5 LSB, 16 samples | 0.25 LSB (ss_cold), 0.35 LSB at the crossing | 50 % | extracted | yes |
-| comparator_residual_offset | comparator_offset.residual_offset_lsb | at most 0.5 LSB, 16 samples | 0.36 LSB (tt) | 28 % | schematic | yes |
-| coarse_ladder_power | coarse_taps.ladder_power_mw | at most 0.25 mW | 0.200 mW (ss_cold) | 20 % (under 25 %) | extracted | yes |
-| fine_cell_tap_error | fine_cell.tap_error_lsb | at most 0.1 LSB | 0.065 LSB (ss_cold) | 35 % | extracted | yes |
-| buffer_cell_phase_margin | buffer_cell.phase_margin_deg | at least 55 deg | 72.0 deg (ff_hot) | 31 % | extracted | yes |
+<!-- generated by scripts/datasheet_table.py: begin -->
+<!-- generated by scripts/datasheet_table.py: end -->
 
-The model, calibration, linearity (ramp_offset_calibrated, inl, dnl, model_agreement), logic
-bench and flow rows are not built yet. At tt the channel converts every input 0.5 to 4.5 LSB above
-a segment start exactly, and only the input at three quarters of a code on ramp 3 comes out one
-code late (ramp 3 stands about 0.3 LSB low there); at the other corners single columns are one code
-early or late (run `channel` of the clean-clone run, codes in its post.log). The drawn cells' own rows come
-from `signoff/coarse_ladder.toml`, `signoff/fine_ladder_n.toml` and `signoff/ramp_buffer_p.toml`.
+Rows not yet met, and parts not yet built, are listed in `signoff/pending`. The row
+fine_boundary_settle has stayed above its 20 ns limit through the trials recorded in
+`doc/failures.md` (Ladders), and stands as unmet with its best figure.
 
 The ff, 105 C, 1.62 V crossing was run once outside CI on every bench, with
 `signoff sim signoff/mrss_adc.toml BENCH --corner ff_hot --at vdd=1.62` (and the drawn cells'
@@ -94,29 +75,25 @@ comparator_offset 0.27 LSB worst of 16 samples, coarse_taps 0.186 mW and fine_ce
 That first run found the extracted ramp_buffer_p 0.218 mV off at 150 ns on ramp 0; the row
 buffer_settling_crossing keeps that case in every CI run.
 
-(1) tt, ss_hot and ff_cold from the clean-clone run, whose fine_taps at ss_cold and ff_hot had not
-finished when these notes were written (the bench takes about 28 minutes alone and 45 to 60
-beside the rest of a run).
-
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
-
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice 45, Icarus 13, Yosys, KLayout's Python module,
-the SKY130 PDK under `PDK_ROOT` and the `signoff` command), the main job builds the logic and the
-drawn cells and converts eleven pixel levels and the test column's level through the whole
-channel at the typical corner, then prints every code and the worst error:
+On a fresh machine of the project's kind (ngspice 45, Icarus 13, Yosys, OpenROAD-flow-scripts in
+`FLOW_HOME`, KLayout's Python module, the SKY130 PDK under `PDK_ROOT` and the `signoff` command),
+the main job builds the logic, the model and the drawn cells and converts eleven pixel levels and
+the test column's level through the whole channel at the typical corner, then prints every code,
+the worst error and the model's difference from the transistors:
 
     make channel
 
-The tests (the measurement scripts' and the layout script's tests, the RTL testbenches, the check
-that each comparator loads one flip-flop, a co-simulation smoke test) and the whole sign-off are
-one command, the one CI runs:
+The tests (the scripts' and the layout script's tests, the RTL testbenches, the logic bench on
+the model, the check that each comparator loads one flip-flop, a co-simulation smoke test) and
+the whole sign-off are one command, the one CI runs:
 
     bash .ci/run
 
-`make test` runs the tests alone, `make layout` draws the core cells, and
-`make BENCH CORNER=ss_cold` runs any one bench at one corner.
+`make test` runs the tests alone, `make layout` draws the core cells, `make flow` runs the
+controller through the stock OpenROAD flow, and `make BENCH CORNER=ss_cold` runs any one bench
+at one corner.
 
 ## Sign-off
 
@@ -133,8 +110,10 @@ signed off. `SIGNOFF OPEN` means every failure is on the pending list, which is 
 | `spice/` | one leaf cell a file, and the hand-written generator and column netlists |
 | `benches/` | ngspice decks, one a bench |
 | `rtl/` | controller, column logic and the d_cosim wrapper |
+| `model/` | real-number model around the controller, its run and the block decks that give its parameters |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the controller |
 | `layout/` | the KLayout script of the drawn cells, its plot script and notes |
-| `scripts/` | the channel's code decoder and the buffers' saturation reader |
-| `tests/` | RTL testbenches, the co-simulation smoke deck, script and layout tests, planted faults |
-| `doc/` | design review table, design failures, layout plots |
+| `scripts/` | the channel's code decoder, the buffers' saturation reader, the model's bench and figures, plots and the datasheet table |
+| `tests/` | RTL testbenches, the logic bench on the model and its cases, the co-simulation smoke deck, script and layout tests, planted faults |
+| `doc/` | datasheet, design review table, design failures, plots |
 | `signoff/` | configurations, locked limits, pending list |

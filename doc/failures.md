@@ -231,3 +231,61 @@ and corner that showed them.
   printed step. `tran 5n` gives the same average to six digits.
 - **The channel transient took over 20 minutes at tt** with two columns, 42 of 63 s for 1 us in
   device evaluation. KLU cut the analysis time by about 45 %.
+
+## Model and logic bench
+
+- **The model took 108 s** for a calibration and an 8700-input sweep, because every column
+  evaluated both settling exponentials every clock. Fix: the line values are computed once a
+  line a clock, and in the count a column sleeps until the line comes within reach of its trip
+  point (settling and eight sigma of noise included) and stops once it is well above it. The run
+  takes 24 to 29 s and gives the same codes as the full evaluation on the ideal parameters.
+- **Codes wrong from the first row.** The model's row clock counted the rising edges
+  held in reset, so its row phases ran ahead of the controller's. Fix: the row clock holds at
+  the last clock while reset is asserted, as the controller's counter does.
+- **Calibration read -8 LSB with ideal ramps** in `tb_mrss_ctrl`, because its ideal comparator
+  compared the test column with cal_ref's live level, which moves to the next row's level at
+  clock 8. The last row on each ramp then converted the next overlap's level. Fix: the test
+  column compares with the level it held when its sampling switch opened.
+- **The seam case could not fail.** With true corrections of 0.49 and 0.51 LSB and calibration
+  levels at whole LSB plus m/8, the calibration reads 4/8 and 5/8, which round to the same whole
+  LSB, so whole corrections rounded one by one passed the bench. Fix: every line also stands
+  0.12 LSB low, the calibration reads 3/8 and 4/8, and rounding each on its own loses code 512.
+- **Missing codes between the seam sweeps.** The first missing-code check spanned the three
+  sweeps at once and reported every code between them. Fix: one check a seam.
+
+## Model block benches
+
+- **Eleven operating points of the generator took 4.5 minutes.** Reading the ladders through
+  the whole generator, every operating point fell to gmin stepping, about 10 s each, and one
+  with no tap selected fell on to a transient operating point. A lone ramp buffer never
+  converges by plain Newton, even from the solution of a DC sweep 1 mV away, and a node set
+  helps only at its exact output level. Fix: the ladder deck holds the coarse ladder, the four
+  fine ladders and cal_ref without buffers or select drivers and takes 11 plain operating
+  points (about 18 s); the buffer offsets come from the settling deck's operating point at
+  n = 319 and the end of its n = 0 hold, and the noise deck starts gmin stepping at once.
+- **Segment edges glitched through other levels.** Decoding a stepped level source into selects
+  passes through every level in between on a 287 LSB return. The settling deck drives each
+  select from its own source.
+- **The settling transient took 137 s** for the return, the step to n = 0 and all nine segment
+  changes at 1 ns steps. Steps of at most 5 ns moved the line errors by under 0.03 LSB, and the
+  deck measures the odd segment changes, which the fit weights for their neighbours (about 50 s).
+- **Measured values lost digits in strings.** A value carried from one run to the next through a
+  `set` variable keeps six digits, which quantised the sampling residue to 0.1 uV. The deck
+  carries the difference to the pixel level in microvolts instead.
+
+## Calibration logic
+
+- **Whole corrections of +31 for negative fractions.** With c(1) = -42 eighths the whole
+  correction came out 31. The choice added a one-bit rounding flag to the signed floor, so the
+  whole expression became unsigned and `>>>` shifted in zeros. Fix: the flag is an int before
+  it is added. Found by a calibration with ramp offsets of -5.3, 2.7 and -0.45 LSB on an ideal
+  comparator.
+- **A request held high ran a second calibration**, and reset moved cal_ref's selects from one
+  divider tap to another in one event. Both came from the review of the run (findings V3 and
+  V4 of the design review). Fix: a run starts on the request's rising edge, and reset opens every
+  select until the next rising edge.
+- **The corrected code's DNL read -0.875 LSB with an exact calibration.** Bins of corrected / 8
+  rounded down drop each ramp's fractional correction, so a seam whose corrections differ by
+  7/8 looked like a narrow code. Fix: the linearity figures take the transitions of the
+  corrected value itself and leave out the two at each decision threshold, where the column
+  changes ramp and the partial codes belong to neither, so the seam shows as its own error.
