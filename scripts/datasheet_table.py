@@ -1,6 +1,7 @@
 """Characteristics table of the datasheet from a sign-off run's spec/values.csv and spec/table.md."""
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -74,17 +75,29 @@ def number(value):
     return f"{value:.4g}"
 
 
-def source_of(spec, netlists):
+def drawn_cells(run, bench):
+    # Cells of the bench's first run folder whose netlist the run took from an extraction
+    # (netlists/CELL.spice, where a schematic is netlists/CELL.schematic.spice).
+    folders = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    if not folders:
+        return []
+    names = re.findall(r"^\.subckt\s+(\S+)", folders[0].read_text(), re.IGNORECASE | re.MULTILINE)
+    return sorted(name for name in set(names) if (Path(run) / "netlists" / f"{name}.spice").is_file())
+
+
+def source_of(spec, netlists, run=None):
     kinds = sorted(set(netlists))
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model on " + " and ".join(kinds) + " blocks"
     if bench in ("logic", "flow"):
-        return {"logic": "RTL on the model, Icarus", "flow": "OpenROAD flow"}[bench]
-    return " and ".join(kinds)
+        return {"logic": "RTL in Icarus", "flow": "OpenROAD flow"}[bench]
+    drawn = drawn_cells(run, bench) if run else []
+    netlist = f"extracted {', '.join(drawn)}, other cells schematic" if drawn else " and ".join(kinds)
+    if bench == "model":
+        return f"model, blocks: {netlist}"
+    return netlist
 
 
-def table(configs, values_path, status_path, compact=False):
+def table(configs, values_path, status_path, compact=False, run=None):
     rows = read_rows(configs)
     values = read_values(values_path)
     status = read_status(status_path)
@@ -104,13 +117,14 @@ def table(configs, values_path, status_path, compact=False):
             typical = [value for where, value, _ in measured if where.split()[0] == "tt"]
             low, high = number(min(numbers)), number(max(numbers))
             typ = number(sum(typical) / len(typical)) if typical else ""
-            source = source_of(spec, [netlist for _, _, netlist in measured])
+            source = source_of(spec, [netlist for _, _, netlist in measured], run)
         else:
             low = typ = high = ""
             source = ""
-        worst = f"{entry['worst']} ({entry['where']})" if entry else "not measured"
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        worst = f"{entry['worst']}{unit} ({entry['where']})" if entry else "not measured"
         if compact:
-            lines.append(f"| {name} | {limit_text(spec)} | {worst} {spec.get('unit', '')} | {source} | "
+            lines.append(f"| {name} | {limit_text(spec)} | {worst} | {source} | "
                          f"{entry.get('status', 'not run')} |")
             continue
         lines.append(f"| {name} | {spec.get('about', '')} | {limit_text(spec)} | {low} | {typ} | {high} | "
@@ -128,7 +142,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = table(args.config, Path(args.run) / "spec/values.csv", Path(args.run) / "spec/table.md",
-                     args.compact)
+                     args.compact, args.run)
         document = Path(args.document).read_text()
         if MARK_BEGIN not in document or MARK_END not in document:
             raise TableError(f"{args.document}: no generated block")

@@ -272,6 +272,12 @@ and corner that showed them.
 - **Measured values lost digits in strings.** A value carried from one run to the next through a
   `set` variable keeps six digits, which quantised the sampling residue to 0.1 uV. The deck
   carries the difference to the pixel level in microvolts instead.
+- **Comparator noise above its budget.** The `column` deck estimates 0.37 to 0.48 LSB rms of
+  input noise (0.43 LSB at tt), against the plan's 0.25 LSB. It is the noise held across the two
+  floating plates when auto-zero opens, integrated from 10 Hz to 10 GHz, so it is an estimate.
+  It is not fixed: the calibration averages 32 conversions a ramp, and the residual offset at
+  ff_hot stayed within 0.06 to 0.29 LSB over 37 seeds of one nominal parameter file (model runs
+  outside CI), against 0.5 LSB. The linearity sweep runs with the noise off.
 
 ## Calibration logic
 
@@ -289,3 +295,7 @@ and corner that showed them.
   7/8 looked like a narrow code. Fix: the linearity figures take the transitions of the
   corrected value itself and leave out the two at each decision threshold, where the column
   changes ramp and the partial codes belong to neither, so the seam shows as its own error.
+- **Detailed routing stalled** with 17 to 123 violations after 18 minutes, once the calibration
+  logic had grown the controller from about 9,000 to 23,000 um2 of cells in the 180 um core
+  (81 % after placement). Fix: a 300 um die with a 280 um core (36 % placed); the flow then routes
+  clean in about 5 minutes.
