@@ -68,7 +68,7 @@ The codes of a row are captured at clock 1 of the next row and are valid from cl
 | valid | out | 1 | codes of the previous row are settled |
 | calibrating | out | 1 | a calibration runs |
 | correction[3:1] | out | 9 each | c(1) to c(3), signed eighths of an LSB |
-| whole_correction[3:1] | out | 6 each | k(1) to k(3), signed LSB |
+| whole_correction[3:1] | out | 7 each | k(1) to k(3), signed LSB |
 
 ## Calibration
 
