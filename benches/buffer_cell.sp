@@ -1,12 +1,12 @@
-Ramp buffer, p input, loop gain into its line from its own pins
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vrefl=0.375 vrefh=1.225 tclk=50e-9
+Ramp buffer, p input, loop gain into its line, loop broken at the feedback gate
+* Run by scripts/loop_gain.py, which supplies the buffer as ramp_buffer_p_open with the gate of
+* its feedback input device on a port of its own, fb, and reads the two injection runs.
+.include $SIGNOFF_HEADER
+.include $LOOP_NETLIST
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ramp_line.spice
 .param lsb={(vrefh-vrefl)/1088}
 .param level=0
-
-.include ../spice/ramp_buffer_p.spice
-.include ../spice/bias.spice
-.include ../spice/ramp_line.spice
 
 * SUPPLY AND BIAS
 * The bias cell's other outputs feed nothing here, so 100 Mohm keeps them defined.
@@ -21,51 +21,36 @@ rib3 ib3 0 100meg
 * SOURCE
 * level 0 is the bottom of the lower ramp, level 1 the top of the upper one. 24 kohm of
 * res_high_po stands for the fine ladder at a mid-segment tap.
-vs s 0 dc {vrefl+level*575*lsb} ac 1
+vs s 0 dc {vrefl+level*575*lsb}
 xr s in 0 sky130_fd_pr__res_high_po w=0.69 l=46
 
 * BUFFER AND LINE
-xb in out ib vdda 0 ramp_buffer_p
-xl out far 0 ramp_line
+xb in out0 ib vdda 0 fb0 ramp_buffer_p_open
+xl out0 far 0 ramp_line
 
-* The feedback is inside the cell, so the loop gain comes from the closed-loop response
-* H = out/in at the buffer's own pins, A = H/(1 - H).
+* INJECTION AT THE BREAK
+* vt0 carries out to the feedback gate at DC, so the operating point is the closed loop's.
+* it0 puts the current run's 1 A into out.
+vt0 fb0 out0 dc 0 ac 1
+it0 0 out0 dc 0 ac 0
+
 .control
 set num_threads=1
-save in out
-let pm_worst = 1000
-let gain_worst = 1000
-let ugf_worst = 1e12
+save out0 fb0 vt0#branch
 foreach level 0 1
   alterparam level = $level
   reset
   op
+  * the saturation table for scripts/saturation.py
   show m : id vds vdsat
-  ac dec 40 10 1g
-  let h = v(out)/v(in)
-  let loop = h/(1-h)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0
-  meas ac phase_deg find loop_deg at=ugf_hz
-  let gain_db = loop_db[0]
-  let pm = 180+phase_deg
-  echo "level $level: pm $&pm deg, ugf $&ugf_hz Hz, dc gain $&gain_db dB"
-  if pm < pm_worst
-    let pm_worst = pm
-  end
-  if gain_db < gain_worst
-    let gain_worst = gain_db
-  end
-  if ugf_hz < ugf_worst
-    let ugf_worst = ugf_hz
-  end
+  alter @vt0[acmag]=1
+  alter @it0[acmag]=0
+  ac dec 40 1 1g
+  wrdata volt$level v(out0) v(fb0)
+  alter @vt0[acmag]=0
+  alter @it0[acmag]=1
+  ac dec 40 1 1g
+  wrdata curr$level i(vt0)
 end
-let phase_margin_deg = pm_worst
-let loop_gain_db = gain_worst
-let ugf_mhz = ugf_worst/1e6
-print phase_margin_deg
-print loop_gain_db
-print ugf_mhz
 .endc
 .end

@@ -72,7 +72,7 @@ let noise_lsb = 0
 
 * LINE NOISE
 * The band runs from 10 Hz, about the frame rate, below which drift is not seen as noise, to
-* 1 GHz, far beyond the 8 to 15 MHz buffer loop and the line pole. The comparator band is not
+* 1 GHz, far beyond the 8 to 14 MHz buffer loop and the line pole. The comparator band is not
 * applied, so the figure is an upper estimate.
 foreach level 304 289 16 1
   alter vn dc = $level

@@ -11,7 +11,8 @@ alone, with small Icarus testbenches of its cases (V3 to V5). A later review of 
 design ran a clean-clone CI, converted inputs through the channel at three corners and read the
 netlists, benches and waveforms. Its findings D1, D2, D8 to D10, D12, D13, D15 and D16 are in the
 table; D3 to D7, D11 and D14 (the model comparison, the comparator's noise, the flat field and the
-reset test on the controller) are not built yet and are not listed. Each row gives the
+reset test on the controller) are not built yet and are not listed. A reading of the buffer
+benches against the loop broken at the feedback gate found B1. Each row gives the
 failing case as it was found, its severity, what the design does about it, and the bench or test
 that covers it. A row whose bench does not yet meet its limit is listed in ``signoff/pending``
 with its figure.
@@ -197,7 +198,7 @@ with its figure.
      - serious
      - Both buffers are two-stage (folded cascode, common-source output, Miller compensation),
        with lvt cascodes in the pMOS-input buffer's mirror. Every device keeps at least 60.8 mV
-       above VDSAT (ss_cold, extracted), the loop gain is at least 72.2 dB, and the comments give
+       above VDSAT (ss_cold, extracted), the DC loop gain is at least 102.8 dB, and the comments give
        the real densities.
      - ``buffer_loop`` rows ``buffer_saturation`` and ``buffer_loop_gain``, ``buffer_step``
    * - C8
@@ -369,3 +370,9 @@ with its figure.
        script fails or gives no codes (``scripts/run_channel.sh``).
      - ``make channel`` at tt (39 minutes with the builds, every code printed, the model's
        difference 0 LSB)
+   * - B1
+     - The buffer benches read the loop gain as H/(1 - H) at the pins, and their phase margins
+       10 to 13 degrees high.
+     - moderate
+     - Double injection at the feedback gate.
+     - ``buffer_loop``, ``buffer_cell``; ``test_loop_gain`` on a known loop

@@ -68,7 +68,7 @@ xcnd ng2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xmos out ng2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * COMPENSATION
-* Miller, 6.3 pF with 1.1 kohm, about 12 MHz of loop bandwidth
+* Miller, 6.3 pF with 1.1 kohm, about 11 MHz of loop bandwidth
 xrz o1 z vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 

@@ -33,8 +33,9 @@ simulates their extracted netlists.
   are narrower and throw less charge. cal_ref hangs on the coarse ladder with the four fine
   ladders, and the test column sits on the four lines.
 - **Buffers.** Each ramp buffer is a folded-cascode first stage with a common-source output stage
-  and Miller compensation, 8 to 15 MHz of unity-gain frequency and 72 to 86 degrees of phase
-  margin into its 3 pF line.
+  and Miller compensation, 7.9 to 13.8 MHz of unity-gain frequency and 60 to 76 degrees of phase
+  margin into its 3 pF line (`buffer_loop` at the five corners, the loop broken at the feedback
+  gate).
 - **Calibration.** On a request the controller runs 192 rows in the test column: each of eight
   levels V(T) + 16 LSB + m/8 LSB in an overlap is converted four times on ramp j and four times
   on ramp j + 1, with the column's decisions forced, and the sums set c(j + 1) = c(j) + the
@@ -114,15 +115,17 @@ reference source of the segment-change work; since then only the row buffer_sett
 runs there, in every CI run. On those buffers: channel 1 LSB (every input exact but
 three quarters of a code on ramp 3, one code late), power 1.96 mW, fine_taps 0.242 LSB of tap
 error, a switch ratio of 0.035 and 41 ns of segment settling (missed, as at the five corners),
-buffer_step 0.141 mV (ramp 3; the extracted ramp_buffer_p 0.055 mV), buffer_loop 70.9 deg,
-101 dB and 84.3 mV of saturation margin, cal_levels 0.0085 LSB and 9.0 ns, startup 0.017 % and
-5.8 % of design current, line_noise 0.186 LSB, ramp_offset 5.31 LSB worst ramp error (5.81 LSB
-ramp to ramp) and buffer_cell 72.4 deg. On the cells of the crossing's first run, which these
-buffers do not change: sampling 0.0077 LSB, the coarse taps 0.35 LSB at 3 sigma (then a bench
-of their own, now read in ramp_offset),
-comparator_offset 0.27 LSB worst of 16 samples, coarse_taps 0.186 mW and fine_cell 0.024 LSB.
+buffer_step 0.141 mV (ramp 3; the extracted ramp_buffer_p 0.055 mV), cal_levels 0.0085 LSB and
+9.0 ns, startup 0.017 % and 5.8 % of design current, line_noise 0.186 LSB and ramp_offset
+5.31 LSB worst ramp error (5.81 LSB ramp to ramp). On the cells of the crossing's first run,
+which these buffers do not change: sampling 0.0077 LSB, the coarse taps 0.35 LSB at 3 sigma
+(then a bench of their own, now read in ramp_offset), comparator_offset 0.27 LSB worst of 16
+samples, coarse_taps 0.186 mW and fine_cell 0.024 LSB.
 That first run found the extracted ramp_buffer_p 0.218 mV off at 150 ns on ramp 0; the row
-buffer_settling_crossing keeps that case in every CI run.
+buffer_settling_crossing keeps that case in every CI run. `buffer_loop` and `buffer_cell` were
+run there again on the present cells, with the loop broken at the feedback gate: 58.8 deg of
+phase margin (ramp 3 at n = 319, the least of any run), 102.8 dB of DC loop gain and 84.3 mV of
+saturation margin, and 62.3 deg for the extracted ramp_buffer_p alone.
 
 ## Getting started
 

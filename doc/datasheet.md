@@ -183,6 +183,12 @@ ramp_buffer_p alone is judged in its own configuration (`signoff/ramp_buffer_p.t
 `buffer_cell_phase_margin`, `buffer_cell_settling` and `buffer_cell_settling_crossing`, with the
 same limits.
 
+The phase margin, unity-gain frequency and DC loop gain are read with each buffer's loop broken
+at the gate of the input device that out drives, by Middlebrook's double injection, at n = 0 and
+n = 319 of each ramp (`scripts/loop_gain.py` with `benches/buffer_loop.sp` and
+`benches/buffer_cell.sp`; `tests/cases/known_loop.sp` checks the reading on a two-pole loop of
+known margin with a loaded break).
+
 ## Timing
 
 | Item | Value |

@@ -78,9 +78,9 @@ and corner that showed them.
   3.5 V/us; the return stayed in slew for 80 ns, and the wiring capacitance of the extracted
   fold nodes and tail added 10 ns and doubled the undershoot, which was still ringing through
   the sampling instant. Fix: 50 uA sinks and 20 uA cascodes, the mirror doubled at the same
-  densities: 0.055 mV extracted at the crossing, loop gain 72.5 dB and phase margin 72.7 deg at
-  ff_hot, saturation margin 60.7 mV at ss_cold (runs of `buffer_step` and `buffer_loop`
-  at those corners on the extracted cell). The cost is 20 uA a buffer and line noise from
+  densities: 0.055 mV extracted at the crossing, DC loop gain 103.1 dB and phase margin 60.4 deg
+  at ff_hot with the loop broken at the feedback gate, saturation margin 60.7 mV at ss_cold (runs
+  of `buffer_step` and `buffer_loop` at those corners on the extracted cell). The cost is 20 uA a buffer and line noise from
   0.175 to 0.185 LSB at ff_hot (`line_noise` at ff_hot on the extracted cell): the sinks and
   the output device give about a third of the line's noise power each, the fine ladder and the
   zero resistor most of the rest.
@@ -94,7 +94,7 @@ and corner that showed them.
   settling at mid-segment taps is judged in the channel and `fine_taps`.
 - **Trials not kept.** A 5T first stage (57 dB at ss_cold), cascode compensation into f2
   (unstable inner loop with 10 uA cascodes), degenerated pMOS sinks (lower phase margin and ff_hot
-  gain), an lvt output pMOS in the nMOS-input buffer (52 degrees), and 8.2 pF of Miller
+  gain), an lvt output pMOS in the nMOS-input buffer (under 55 degrees), and 8.2 pF of Miller
   capacitance (1.6 mV at ss_hot).
 
 ## Ladders
@@ -231,7 +231,8 @@ and corner that showed them.
   fingers, twenty a device in two halves of ten.
 - **Wire loads above the estimates.** The extracted ramp_buffer_p has 75 to 78 fF on the fold
   nodes and 214 fF on the tail against 10 fF estimates, and the fine ladder's buses 353 and
-  389 fF against 20 and 22 fF. The buffer keeps 71.6 degrees of phase margin or more.
+  389 fF against 20 and 22 fF. The extracted buffer keeps 62.3 degrees of phase margin or more
+  (`buffer_cell` at the five corners and at ff, 105 C, 1.62 V).
 - **Tap-switch risers met the ladder drops** at the tap switches' own 3.75 um pitch. Fix: one tap
   switch in the gap beside each ladder column.
 - **The saturation figure read device names.** `buffer_loop` took VDS and VDSAT from `@m`

@@ -132,22 +132,28 @@ The extraction replaces the schematic's wiring estimates, which were taken out o
 
 `signoff run signoff/ramp_buffer_p.toml` gives zero DRC errors, a unique LVS match and the
 phase margin below. Its bench `buffer_cell` drives the extracted buffer from 24 kohm of
-res_high_po, loads it with its 3 pF line, biases it from the bias cell, and reads the loop gain from
-the closed-loop response at the bottom of the lower ramp (0.375 V) and the top of the upper
-one (0.824 V). It also prints the least saturation margin through `scripts/saturation.py`,
+res_high_po, loads it with its 3 pF line, biases it from the bias cell, and reads the loop gain
+with the loop broken at the gate of the input device that out drives, at the bottom of the
+lower ramp (0.375 V) and the top of the upper one (0.824 V). `scripts/loop_gain.py` copies the
+extracted cell with that gate on a port of its own; the deck joins it to out through a voltage
+source and injects a current into out, and the two runs combine as Middlebrook's double
+injection. The script also prints the least saturation margin through `scripts/saturation.py`,
 which reads ngspice's `show m : id vds vdsat` table. Extracted devices are renumbered and may
 have drain and source swapped, so VDS is taken by magnitude and devices under 0.1 uA (the
 dummies and the idle clamp diodes) are left out.
 
-| Corner | Phase margin (deg) | Unity gain (MHz) | Loop gain (dB) | Saturation margin (mV) |
+| Corner | Phase margin (deg) | Unity gain (MHz) | DC loop gain (dB) | Saturation margin (mV) |
 |---|---|---|---|---|
-| tt | 78.0 | 9.6 | 114.8 | 130.2 |
-| ss_cold | 73.7 | 11.7 | 79.4 | 60.8 |
-| ss_hot | 79.7 | 7.8 | 97.9 | 144.0 |
-| ff_cold | 86.0 | 10.3 | 101.2 | 180.5 |
-| ff_hot | 72.0 | 9.4 | 72.2 | 92.4 |
+| tt | 68.7 | 9.7 to 9.9 | 108.1 | 133.8 |
+| ss_cold | 65.3 | 11.8 to 12.3 | 109.0 | 60.7 |
+| ss_hot | 70.2 | 7.9 to 8.0 | 105.3 | 149.5 |
+| ff_cold | 75.2 | 10.3 to 10.6 | 110.2 | 183.7 |
+| ff_hot | 62.7 | 9.8 | 103.1 | 91.9 |
+| ff, 105 C, 1.62 V | 62.3 | 9.5 | 102.8 | 84.3 |
 
-The row is the phase margin, at least 55 deg. The converter's `buffer_loop` takes the loop gain
+The margins and the loop gain are the lesser of the two levels, the unity gain that of both,
+from `signoff sim signoff/ramp_buffer_p.toml buffer_cell` at each corner and with `--corner
+ff_hot --at vdd=1.62`. The row is the phase margin, at least 55 deg. The converter's `buffer_loop` takes the loop gain
 and the margins with all four buffers.
 
 ## Fine ladder, n switches
