@@ -55,3 +55,33 @@ operating point, and one noise line for each buffer cell in the model's noise de
 corner beside the other runs, 23 alone) are still two thirds of the run. Every deck that holds
 the buffers spends most of its time in gmin stepping, since plain Newton does not converge on
 them even from nodesets on the lines, buffer outputs and bias nodes.
+
+## Clean-clone run of 5045c85
+
+`bash .ci/run` on a clean clone of 5045c85, 8 cores, CI=true, empty HOME, with nothing else
+running: 49.7 minutes wall, 366 CPU minutes (`/usr/bin/time`), exit 0, SIGNOFF OPEN. The
+converter's spec check took 2672 s and its planted faults 286 s. Its benches are those of
+0b081df but `buffer_loop`, now a command bench that breaks each loop at the feedback gate
+(1.0 minutes over its five runs, against 1.3). Every large bench took about 30 % less time than
+in the run of 0b081df, also on 8 cores, while every other row gave the same figures, so the
+difference is one of machine speed. Minutes by
+bench (`python3 scripts/run_minutes.py build/signoff/mrss_adc/spec`):
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| model | 85 | 145.0 | 2.4 |
+| channel | 5 | 110.8 | 24.0 |
+| ramp_offset | 80 | 36.6 | 0.8 |
+| fine_taps | 5 | 20.2 | 4.3 |
+| line_noise | 5 | 18.8 | 5.0 |
+| flow | 1 | 7.3 | 7.3 |
+| power | 1 | 5.1 | 5.1 |
+| fine_static | 5 | 2.9 | 1.0 |
+| buffer_step | 6 | 2.2 | 0.4 |
+| comparator_offset | 80 | 1.8 | 0.0 |
+| cal_levels | 5 | 1.1 | 0.3 |
+| buffer_loop | 5 | 1.0 | 0.2 |
+| logic | 1 | 0.9 | 0.9 |
+| sampling | 5 | 0.8 | 0.2 |
+| startup | 5 | 0.7 | 0.2 |
+| all | 294 | 355 | |
