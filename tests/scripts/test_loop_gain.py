@@ -83,7 +83,7 @@ def test_each_injection_alone_misreads_the_known_loop(known_run):
 
 
 def test_analytic_loop_equals_the_combination():
-    # both runs worked by hand for a driver of open-circuit gain `gain` behind zo, feeding a gate
+    # both runs in closed form for a driver of open-circuit gain `gain` behind zo, feeding a gate
     # zi: 1 V across the source gives v_out = -gain - zo/zi; 1 A into out gives the node
     # 1/(1/zi + (1 + gain)/zo), and the gate's share of it flows through the source
     p = parameters(KNOWN_LOOP.read_text())
