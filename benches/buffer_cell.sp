@@ -43,8 +43,7 @@ foreach level 0 1
   op
   * the saturation table for scripts/saturation.py
   show m : id vds vdsat
-  alter @vt0[acmag]=1
-  alter @it0[acmag]=0
+  * the voltage run, as the deck sets the sources; reset restores them for each level
   ac dec 40 1 1g
   wrdata volt$level v(out0) v(fb0)
   alter @vt0[acmag]=0

@@ -56,15 +56,8 @@ foreach level 0 1
   op
   * the saturation table for scripts/saturation.py
   show m : id vds vdsat
-  * The four buffers share only the bias cell's mirrors, so each is injected at once.
-  alter @vt0[acmag]=1
-  alter @vt1[acmag]=1
-  alter @vt2[acmag]=1
-  alter @vt3[acmag]=1
-  alter @it0[acmag]=0
-  alter @it1[acmag]=0
-  alter @it2[acmag]=0
-  alter @it3[acmag]=0
+  * The voltage run, as the deck sets the sources; reset restores them for each level. The four
+  * buffers share only the bias cell's mirrors, so all four are injected at once.
   ac dec 40 1 1g
   wrdata volt$level v(out0) v(fb0) v(out1) v(fb1) v(out2) v(fb2) v(out3) v(fb3)
   alter @vt0[acmag]=0

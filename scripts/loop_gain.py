@@ -23,7 +23,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -143,12 +142,16 @@ def read_complex(path, columns):
     return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
 
 
-def double_injection(v_out, v_fb, i_vt):
-    """Middlebrook's combination. v_out and v_fb come from the voltage run, i_vt (the current
-    from fb through the source to out) from the current run with 1 A into out."""
-    tv = -v_out / v_fb
+def injection_ratios(v_out, v_fb, i_vt):
+    """Tv and Ti. v_out and v_fb come from the voltage run, i_vt (the current from fb through the
+    source to out) from the current run with 1 A into out."""
     i_gate = -i_vt
-    ti = -(i_gate - 1.0) / i_gate
+    return -v_out / v_fb, -(i_gate - 1.0) / i_gate
+
+
+def double_injection(v_out, v_fb, i_vt):
+    """Middlebrook's combination of the two runs into the loop gain T."""
+    tv, ti = injection_ratios(v_out, v_fb, i_vt)
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
@@ -193,28 +196,15 @@ def loop_figures(folder, loops, levels):
 # RUNNING
 
 def run_deck(template, folder, header, netlist, cells):
+    """Writes the opened netlist and the deck into folder and runs it; ngspice's output goes to
+    run.log, where scripts/saturation.py reads it."""
     text = Path(netlist).read_text()
     opened = Path(folder) / "loop.spice"
     opened.write_text(text + "\n" + "".join(open_loop(text, cell) for cell in cells))
     deck = Path(folder) / "loop.sp"
     deck.write_text(model_params.write_deck(Path(template).read_text(), header, netlist)
                     .replace("$LOOP_NETLIST", str(opened)))
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        init = Path(folder) / "spiceinit"
-        init.mkdir(exist_ok=True)
-        (init / ".spiceinit").write_text(model_params.SPICEINIT)
-        environment["SPICE_USERINIT_DIR"] = str(init)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (Path(folder) / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode} on {deck}")
-    errors = model_params.failures(output)
-    if errors:
-        raise LoopError(f"{deck}: {errors[0]}")
-    return output
+    model_params.run_ngspice(deck, model_params.spice_environment(folder), Path(folder) / "run.log")
 
 
 def main(arguments):
@@ -246,6 +236,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (LoopError, OSError, ValueError, IndexError) as problem:
+    except (LoopError, model_params.BlockError, OSError, ValueError, IndexError) as problem:
         print(f"loop_gain: {problem}", file=sys.stderr)
         sys.exit(1)

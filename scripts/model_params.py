@@ -385,16 +385,39 @@ def write_deck(text, header, netlist):
             .replace("$ROOT", str(ROOT)))
 
 
+def spice_environment(folder):
+    """The environment for ngspice: signoff's .spiceinit where it gives one, else the same lines
+    written into folder."""
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        init = Path(folder) / "spiceinit"
+        init.mkdir(parents=True, exist_ok=True)
+        (init / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(init)
+    return environment
+
+
+def run_ngspice(deck, environment, log):
+    """Runs a deck in batch mode in its own folder, writes ngspice's output to log and returns it;
+    a non-zero exit or any failure line is an error."""
+    deck = Path(deck)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    Path(log).write_text(output)
+    if result.returncode != 0:
+        raise BlockError(f"ngspice exited with {result.returncode} on {deck.name}")
+    errors = failures(output)
+    if errors:
+        raise BlockError(f"{deck.name}: " + errors[0])
+    return output
+
+
 def run_decks(header, netlist, folder, log=sys.stderr):
     """Writes each block deck into folder, runs it in ngspice and returns its values and the
     settling waveform."""
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        init = folder / "spiceinit"
-        init.mkdir(exist_ok=True)
-        (init / ".spiceinit").write_text(SPICEINIT)
-        environment["SPICE_USERINIT_DIR"] = str(init)
+    environment = spice_environment(folder)
 
     texts = {name: (DECKS / f"{name}.sp").read_text() for name in ORDER}
     check_cells(list(texts.values()), Path(netlist).read_text())
@@ -404,16 +427,8 @@ def run_decks(header, netlist, folder, log=sys.stderr):
         deck = folder / f"{name}.sp"
         deck.write_text(write_deck(texts[name], header, netlist))
         start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (folder / f"{name}.log").write_text(output)
+        output = run_ngspice(deck, environment, folder / f"{name}.log")
         print(f"block deck {name}: {time.monotonic() - start:.1f} s", file=log)
-        if result.returncode != 0:
-            raise BlockError(f"ngspice exited with {result.returncode} on {name}.sp")
-        errors = failures(output)
-        if errors:
-            raise BlockError(f"{name}.sp: " + errors[0])
         for key, number in read_values(output).items():
             values[key] = number
         if name == "ladder":

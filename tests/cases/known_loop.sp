@@ -21,9 +21,6 @@ it0 0 out0 dc 0 ac 0
 
 .control
 set num_threads=1
-op
-alter @vt0[acmag]=1
-alter @it0[acmag]=0
 ac dec 40 1 1g
 wrdata volt0 v(out0) v(fb0)
 alter @vt0[acmag]=0

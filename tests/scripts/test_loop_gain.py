@@ -72,9 +72,7 @@ def test_each_injection_alone_misreads_the_known_loop(known_run):
     _, margin = exact_crossing(p)
     frequency, (v_out, v_fb) = loop_gain.read_complex(known_run / "volt0", 2)
     _, (i_vt,) = loop_gain.read_complex(known_run / "curr0", 1)
-    tv = -v_out / v_fb
-    ti = -(-i_vt - 1.0) / -i_vt
-    for alone in (tv, ti):
+    for alone in loop_gain.injection_ratios(v_out, v_fb, i_vt):
         try:
             _, crossings = loop_gain.margins(frequency, alone)
         except loop_gain.LoopError:
