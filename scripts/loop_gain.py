@@ -219,8 +219,8 @@ def main(arguments):
         if not os.environ.get(name):
             raise LoopError(f"{name} is not set; the bench runs under signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    run_deck(ROOT / options.deck, folder, os.environ["SIGNOFF_HEADER"],
-                   os.environ["SIGNOFF_NETLIST"], options.cells)
+    run_deck(ROOT / options.deck, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+             options.cells)
 
     figures = loop_figures(folder, options.loops, options.levels)
     for (k, level), (gain, ugf, pm) in sorted(figures.items()):

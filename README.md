@@ -151,14 +151,15 @@ at one corner.
 
 ## CI time
 
-A clean-clone `bash .ci/run` of commit 5045c85 on 8 cores (CI=true, empty HOME, nothing else
-running) took 49.7 minutes of wall time and 366 CPU minutes (`/usr/bin/time`), and ended green
-with SIGNOFF OPEN. That is over the 45-minute limit. The longest single run was the channel at
-ff_cold, 24 minutes beside the other benches. On 2 cores the same run would take about 3 hours.
-The run of 0b081df, whose benches differ only in `buffer_loop` (about a CPU minute), took 71.4
-minutes and 528 CPU minutes. Every other row gave the same figures in both runs, and every
-large bench took about 30 % less time in the later one, a difference of machine speed rather
-than of the benches.
+A clean-clone `bash .ci/run` of commit 9b07875 on 8 cores (`time bash .ci/run` in a fresh clone
+beside the shared lock, nothing else running) took 52.5 minutes of wall time and 392 CPU
+minutes, and ended green with SIGNOFF OPEN. That is over the 45-minute limit. The converter's
+spec stage alone took 48 minutes, and in the run of 5045c85 that stage kept eight runs going
+from start to end, so it is bound by its 383 CPU minutes of benches; the planted faults took
+4.2 minutes more. The longest single run was the channel, 25 minutes beside the other benches.
+On 2 cores the same run would take about 3.3 hours. Earlier clean-clone runs of the same
+benches (but for about a CPU minute in `buffer_loop`) took 49.7 and 71.4 minutes, so the
+machine's speed moves the figure by a third.
 `doc/ci_time.md` gives the minutes by bench and what was cut.
 
 ## Sign-off

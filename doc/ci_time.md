@@ -85,3 +85,33 @@ bench (`python3 scripts/run_minutes.py build/signoff/mrss_adc/spec`):
 | sampling | 5 | 0.8 | 0.2 |
 | startup | 5 | 0.7 | 0.2 |
 | all | 294 | 355 | |
+
+## Clean-clone run of 9b07875
+
+`time bash .ci/run` in a fresh clone of 9b07875 beside the shared lock, 8 cores, nothing else
+running: 52.5 minutes wall, 392 CPU minutes, exit 0, SIGNOFF OPEN. The converter's spec check
+took 2877 s and its planted faults 251 s. The benches and every figure are those of the run of
+5045c85; `buffer_loop` only runs its deck through the project's shared ngspice call. The run of
+5045c85 kept eight runs going from the start of the spec check to its end, so the check is
+bound by its CPU minutes: at 383 CPU minutes of benches on 8 cores it cannot end in under 48
+minutes, and the faults add 4 more. Minutes by bench
+(`python3 scripts/run_minutes.py build/signoff/mrss_adc/spec`):
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| model | 85 | 155.6 | 2.5 |
+| channel | 5 | 118.3 | 25.3 |
+| ramp_offset | 80 | 38.6 | 0.8 |
+| fine_taps | 5 | 23.4 | 5.0 |
+| line_noise | 5 | 22.2 | 6.2 |
+| flow | 1 | 7.6 | 7.6 |
+| power | 1 | 5.3 | 5.3 |
+| fine_static | 5 | 3.6 | 1.1 |
+| buffer_step | 6 | 1.9 | 0.4 |
+| comparator_offset | 80 | 1.7 | 0.0 |
+| cal_levels | 5 | 1.2 | 0.3 |
+| logic | 1 | 1.1 | 1.1 |
+| sampling | 5 | 0.8 | 0.2 |
+| startup | 5 | 0.7 | 0.2 |
+| buffer_loop | 5 | 0.7 | 0.2 |
+| all | 294 | 383 | |
